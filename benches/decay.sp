@@ -1,0 +1,24 @@
+digqpre decay: pre after 5 fC with no leakage; feedback resistance from its fall
+* rf_mohm = t(90% -> 10%) / (2.2 Cf) (post: benches/measure.py decay), with
+* Cf read from the preamp's feedback capacitor in this run (cf_ff).
+.include spice/digqpre.spice
+Xdut in out iref vdd 0 digqpre
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Cdet in 0 1p
+Ileak in 0 0
+Cinj in inj 50f
+Rsrc inj src 50
+Vsrc src 0 PWL(0 0 2u 0 2.001u -0.1)
+XCadc out 0 cap_cmim w=25.8u l=25.8u
+.control
+op
+let cf = 1e15*@c.xdut.xpre.xcf.c1[capacitance]
+echo "cf_ff = $&cf"
+save v(src) v(xdut.pre)
+tran 1n 22u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata decay.dat v(src) v(xdut.pre)
+.endc
+.end

@@ -1,0 +1,215 @@
+"""Tests of the bench measurements (benches/measure.py) on waveforms of
+known constants: exponentials, lines, a pulse with a known 1.5 % tail, and
+waveforms on which a figure can't be measured."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure as m  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def step_source(t, t_edge, dv):
+    return np.interp(t, [0, t_edge - 0.5e-9, t_edge + 0.5e-9, 1], [0, 0, dv, dv])
+
+
+# ------------------------------------------------------------ exponentials
+@pytest.mark.parametrize("tau,cf", [(1e-6, 100e-15), (0.37e-6, 91e-15), (2.5e-6, 110e-15)])
+def test_fall_time_of_exponential(tau, cf):
+    t_edge = 2e-6
+    t = np.arange(0, t_edge + 12 * tau, tau / 400)
+    v = 0.4 + np.where(t >= t_edge, 0.05 * np.exp(-(t - t_edge) / tau), 0.0)
+    t9010, amp, base = m.fall_time_90_10(t, v, t_edge, window=12 * tau)
+    assert t9010 == pytest.approx(tau * math.log(9), rel=1e-4)
+    # the first sample after the edge lies up to tau/400 late: amp >= 0.05 exp(-1/400)
+    assert amp == pytest.approx(0.05, rel=3e-3)
+    assert base == pytest.approx(0.4, abs=1e-9)
+    assert m.rf_from_fall(t9010, cf) == pytest.approx(tau * math.log(9) / (2.2 * cf), rel=1e-4)
+
+
+def test_fall_time_with_finite_rise():
+    # a 10 ns rise ahead of the decay moves neither crossing noticeably
+    tau, t_edge = 1e-6, 1e-6
+    t = np.arange(0, 10e-6, 1e-9)
+    x = np.clip(t - t_edge, 0, None)
+    v = 0.05 * (1 - np.exp(-x / 3e-9)) * np.exp(-x / tau)
+    t9010, _, _ = m.fall_time_90_10(t, v, t_edge, window=9e-6)
+    assert t9010 == pytest.approx(tau * math.log(9), rel=2e-3)
+
+
+def test_no_crossing_is_an_error():
+    t = np.arange(0, 5e-6, 1e-9)
+    v = np.where(t >= 1e-6, 0.05 * np.exp(-(t - 1e-6) / 10e-6), 0.0)  # far too slow
+    with pytest.raises(m.MeasureError, match="never falls"):
+        m.fall_time_90_10(t, v, 1e-6)
+
+
+def test_no_step_is_an_error():
+    t = np.arange(0, 5e-6, 1e-9)
+    with pytest.raises(m.MeasureError, match="no positive step"):
+        m.fall_time_90_10(t, np.zeros_like(t), 1e-6)
+
+
+# ------------------------------------------------------------ lines
+@pytest.mark.parametrize("a,b", [(9.5e-3, 0.0), (7.1e-3, 2e-4), (12e-3, -1e-3)])
+def test_inl_of_a_line_is_zero(a, b):
+    q = np.arange(0, 20.01, 2.5)
+    inl, slope, offset = m.inl_pct(q, a * q + b)
+    assert inl == pytest.approx(0, abs=1e-9)
+    assert slope == pytest.approx(a, rel=1e-9)
+    assert offset == pytest.approx(b, abs=1e-12)
+
+
+def test_inl_of_a_known_bow():
+    # y = a q + c (q - 10)^2 on 0, 2.5 .. 20: the line takes up the mean of
+    # the bow, mean((q-10)^2) = 375/9; the largest residual is at the ends,
+    # c (100 - 375/9); the span is a * 20
+    a, c = 9.5e-3, 2e-6
+    q = np.arange(0, 20.01, 2.5)
+    inl, slope, _ = m.inl_pct(q, a * q + c * (q - 10) ** 2)
+    assert slope == pytest.approx(a, rel=1e-9)
+    assert inl == pytest.approx(100 * c * (100 - 375 / 9) / (a * 20), rel=1e-6)
+
+
+def test_inl_needs_a_transfer():
+    with pytest.raises(m.MeasureError):
+        m.inl_pct([0, 10, 20], [0.1, 0.1, 0.1])
+    with pytest.raises(m.MeasureError):
+        m.inl_pct([0, 20], [0, 0.2])
+    with pytest.raises(m.MeasureError):
+        m.inl_pct([0, 10, 20], [0, float("nan"), 0.2])
+
+
+# ------------------------------------------------------------ pulse and tail
+def test_tail_case_reads_1p5_percent():
+    w = m.read_wrdata(os.path.join(CASES, "tail_1p5pct.dat"))
+    (te, step), = m.injection_edges(w["time"], w["v(src)"])
+    assert te == pytest.approx(2e-6, abs=1e-12)
+    assert m.charge_of_step(step) == pytest.approx(20e-15, rel=1e-9)
+    us, base, peak, tp = m.undershoot_pct(w["time"], w["v(out)"], te)
+    assert us == pytest.approx(1.5, rel=1e-4)
+    assert base == pytest.approx(0.55, abs=1e-9)
+    assert peak == pytest.approx(0.19, rel=1e-4)
+    assert tp - te == pytest.approx(100e-9, abs=0.5e-9)
+
+
+def test_pulse_without_tail_has_no_undershoot():
+    t = np.arange(0, 8e-6, 0.5e-9)
+    x = np.clip((t - 2e-6) / 25e-9, 0, None)
+    v = 0.6 - 0.05 * (x / 4) ** 4 * np.exp(4 - x)
+    us, _, peak, _ = m.undershoot_pct(t, v, 2e-6)
+    assert us == 0.0
+    assert peak == pytest.approx(0.05, rel=1e-4)
+
+
+def test_undershoot_is_not_the_pulse_itself():
+    # DR8: the figure must not read the pulse (~100 %) on a clean pulse
+    t = np.arange(0, 8e-6, 0.5e-9)
+    x = np.clip((t - 2e-6) / 25e-9, 0, None)
+    v = 0.6 - 0.05 * (x / 4) ** 4 * np.exp(4 - x)
+    us, _, _, _ = m.undershoot_pct(t, v, 2e-6)
+    assert us < 1e-6
+
+
+def test_short_record_is_an_error():
+    # long enough for the pulse, too short for the 5 us tail window
+    t = np.arange(0, 5e-6, 0.5e-9)
+    x = np.clip((t - 2e-6) / 25e-9, 0, None)
+    v = 0.6 - 0.05 * (x / 4) ** 4 * np.exp(4 - x)
+    with pytest.raises(m.MeasureError, match="short"):
+        m.undershoot_pct(t, v, 2e-6)
+    with pytest.raises(m.MeasureError, match="record ends"):
+        m.negative_pulse(t[t < 2.5e-6], v[t < 2.5e-6], 2e-6, 1e-6)
+
+
+def test_no_pulse_is_an_error():
+    t = np.arange(0, 8e-6, 1e-9)
+    with pytest.raises(m.MeasureError, match="no negative pulse"):
+        m.negative_pulse(t, np.full_like(t, 0.6), 2e-6, 1e-6)
+
+
+def test_peak_and_time_of_known_pulse():
+    t = np.arange(0, 4e-6, 1e-9)
+    x = np.clip((t - 2e-6) / 12.5e-9, 0, None)
+    v = 0.6 - 0.0475 * (x / 4) ** 4 * np.exp(4 - x)
+    base, peak, tp = m.negative_pulse(t, v, 2e-6, 1e-6)
+    assert peak == pytest.approx(0.0475, rel=1e-4)
+    assert tp - 2e-6 == pytest.approx(50e-9, abs=0.2e-9)
+
+
+def test_edges_and_charges_of_a_staircase():
+    t = np.arange(0, 20e-6, 1e-9)
+    src = np.zeros_like(t)
+    for k in range(1, 5):
+        src += step_source(t, k * 4e-6, -0.05 * k)
+    edges = m.injection_edges(t, src)
+    assert [round(te * 1e6, 6) for te, _ in edges] == [4, 8, 12, 16]
+    assert [m.charge_of_step(s) * 1e15 for _, s in edges] == pytest.approx([2.5, 5, 7.5, 10])
+
+
+def test_flat_source_has_no_edge():
+    t = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(m.MeasureError, match="no injection edge"):
+        m.injection_edges(t, np.zeros_like(t))
+
+
+# ------------------------------------------------------------ start-up
+def test_settle_time_of_exponential():
+    t = np.arange(0, 40e-6, 10e-9)
+    v = 0.5 * (1 - np.exp(-t / 2e-6))
+    ts = m.settle_time(t, {"a": v}, {"a": 0.5}, {"a": 2e-3})
+    assert ts == pytest.approx(2e-6 * math.log(0.5 / 2e-3), abs=20e-9)
+
+
+def test_unsettled_is_an_error():
+    t = np.arange(0, 10e-6, 10e-9)
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.settle_time(t, {"a": t * 1e4}, {"a": 0.5}, {"a": 2e-3})
+
+
+# ------------------------------------------------------------ loop
+def test_phase_margin_of_two_poles():
+    a0, p1, p2 = 1e4, 1e4, 50e6
+    f = np.logspace(1, 10, 2000)
+    s = 2j * np.pi * f
+    tl = a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    pm, fc, _ = m.phase_margin(f, tl)
+    # exact crossover of the two-pole loop
+    w1, w2 = 2 * np.pi * p1, 2 * np.pi * p2
+    wc = math.sqrt((-(w1**2 + w2**2) + math.sqrt((w1**2 + w2**2) ** 2 - 4 * (w1**2 * w2**2) * (1 - a0**2))) / 2)
+    pm_exact = 180 - math.degrees(math.atan(wc / w1) + math.atan(wc / w2))
+    assert fc == pytest.approx(wc / (2 * np.pi), rel=2e-3)
+    assert pm == pytest.approx(pm_exact, abs=0.2)
+
+
+def test_no_crossover_is_an_error():
+    f = np.logspace(1, 6, 100)
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, np.full(f.shape, 10 + 0j))
+
+
+# ------------------------------------------------------------ the command
+def test_post_without_waveform_exits_nonzero(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "tail"],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "can't measure" in r.stderr
+    assert "=" not in r.stdout
+
+
+def test_post_on_tail_case(tmp_path):
+    with open(os.path.join(CASES, "tail_1p5pct.dat")) as src, open(tmp_path / "tail.dat", "w") as dst:
+        dst.write(src.read())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "tail"],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "undershoot_pct = 1.5" in r.stdout
