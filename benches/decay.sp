@@ -1,6 +1,6 @@
 digqpre decay: pre after 5 fC with no leakage; feedback resistance from its fall
-* rf_mohm = t(90% -> 10%) / (2.2 Cf) (post: benches/measure.py decay), with
-* Cf read from the preamp's feedback capacitor in this run (cf_ff).
+* rf_mohm = t(90% -> 10%) / (2.2 Cf) (post: benches/measure.py decay), with Cf
+* = Q / (step of pre) from this run; the MIM element Cf is printed beside it (cf_ff).
 .include spice/digqpre.spice
 Xdut in out iref vdd 0 digqpre
 Vdd vdd 0 {vdd}

@@ -12,7 +12,7 @@ Rsrc inj src 50
 Vsrc src 0 0
 XCadc out 0 cap_cmim w=25.8u l=25.8u
 .control
-save i(vdd)
+save i(vdd) v(vdd)
 tran 1n 2u 0 10n
 meas tran iavg avg i(vdd) from=1u to=2u
 let p = -1000*iavg*v(vdd)[0]

@@ -12,8 +12,8 @@ script, reads them from $SIGNOFF_DIR and prints the bench's figures as
 - tpeak: from the injection edge's midpoint to the minimum of out;
 - undershoot_pct = 100 * max(0, max(out over [t_peak, t_peak + 5 us])
   - baseline) / peak;
-- rf_mohm = t(90 % -> 10 %) / (2.2 * Cf), on pre after 5 fC, Cf read
-  from the same run;
+- rf_mohm = t(90 % -> 10 %) / (2.2 * Cf), on pre after 5 fC, Cf from
+  the same run as the charge over pre's step (Cf with M2's junctions);
 - inl_pct: largest residual from the least-squares line over 0..20 fC,
   in % of the line's full-scale span;
 - settle_us: last time at which any stage is outside its tolerance of its
@@ -302,12 +302,19 @@ def post_noise(d):
 
 
 def post_decay(d):
+    """Rf from the fall of pre. The capacitance that the decay sees is Cf
+    with the junctions of M2 across it, so Cf is taken from the same run as
+    the charge over pre's step (Q / dV); the MIM element's own value, which
+    the deck prints as cf_ff, is given beside it."""
     w = read_wrdata(os.path.join(d, "decay.dat"))
     (te, step), = injection_edges(w["time"], w["v(src)"])
-    cf = read_log_value(os.path.join(d, "run.log"), "cf_ff") * 1e-15
+    q = charge_of_step(step)
+    cf_mim = read_log_value(os.path.join(d, "run.log"), "cf_ff") * 1e-15
     t9010, amp, base = fall_time_90_10(w["time"], w["v(xdut.pre)"], te)
+    cf = q / amp
     return {"rf_mohm": 1e-6 * rf_from_fall(t9010, cf), "fall_us": 1e6 * t9010,
-            "pre_step_mv": 1e3 * amp}
+            "pre_step_mv": 1e3 * amp, "cf_eff_ff": 1e15 * cf,
+            "rf_mim_mohm": 1e-6 * rf_from_fall(t9010, cf_mim)}
 
 
 def post_linearity(d):

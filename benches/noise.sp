@@ -13,14 +13,15 @@ Rsrc inj src 50
 Vsrc src 0 PWL(0 0 2u 0 2.001u -0.1) ac 1
 XCadc out 0 cap_cmim w=25.8u l=25.8u
 .control
-save v(src) v(out)
-tran 0.2n 3u 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat v(src) v(out)
+* .noise first, with the default saves, from the operating point
 noise v(out) vsrc dec 20 100 2g
 setplot noise2
 let vn = onoise_total
 echo "onoise_total_v = $&vn"
+save v(src) v(out)
+tran 0.2n 3.2u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat v(src) v(out)
 .endc
 .end

@@ -38,7 +38,7 @@ echo "op_out_v = $&x"
 echo "va_in_mv = $&va_in_mv"
 echo "shin_in_mv = $&shin_in_mv"
 save v(src) v(out)
-tran 0.2n 3u 0 1n
+tran 0.2n 3.2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.dat v(src) v(out)

@@ -15,10 +15,10 @@ XCadc out 0 cap_cmim w=25.8u l=25.8u
 set wr_singlescale
 set wr_vecnames
 save v(src) v(out)
-tran 0.5n 3u 0 2n
+tran 0.5n 3.2u 0 2n
 wrdata swing0.dat v(src) v(out)
 alter ileak dc = 100n
-tran 0.5n 3u 0 2n
+tran 0.5n 3.2u 0 2n
 wrdata swing100.dat v(src) v(out)
 .endc
 .end

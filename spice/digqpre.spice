@@ -1,0 +1,32 @@
+* digqpre -- the channel: charge-sensitive preamplifier, adaptive feedback,
+* nonlinear pole-zero, shaper and output buffer (IHP SG13G2). Not a listed cell:
+* the benches include this file; the leaves are spice/{bias,preamp,fbcore,
+* fbbias,polezero,shaper,buffer}.spice.
+* Ports:
+*   in    detector input, virtual ground at V_GS(M1); collected electrons pull
+*         charge out of it (pre rises, out falls)
+*   out   negative-going shaped pulse on its baseline, drives the 1 pF ADC capacitor
+*   iref  10 uA reference current in (sets every bias current and I2')
+*   vdd   1.08..1.32 V;  vss  ground
+.subckt digqpre in out iref vdd vss
+Xbias iref ib_pre ib_fb ib_sh ib_buf vdd vss bias ; 10 uA to each block
+Xpre  in pre ib_pre vdd vss preamp                ; charge amplifier, Cf 100 fF
+Xfbc  in pre shin vg va fbcore                    ; M2 (Rf), M3 (k units), M2' (n units)
+Xfbb  va vg ib_fb vdd vss fbbias                  ; va = V_GS(M1) replica, I2' sink at vg
+Xpz   pre shin polezero                           ; C1 = k units of Cf's capacitor
+Xsh   shin sho ib_sh vdd vss shaper               ; bridged-T shaper and tau1 lowpass
+Xbuf  sho out ib_buf vdd vss buffer               ; source follower to the ADC capacitor
+* estimated wire loads (ideal C to vss), from a floorplan of the blocks in a row
+* about 150 um long on Metal2/Metal3 at ~0.1 fF/um; the core nets are short
+Cw_in   in   vss 10f ; M1 gate to fbcore.M2 and Cf, ~80 um
+Cw_pre  pre  vss 15f ; preamp output to fbcore.M2/M3 and polezero, ~120 um
+Cw_shin shin vss 10f ; fbcore.M3 and polezero to the shaper input, ~80 um
+Cw_va   va   vss 5f  ; fbbias to fbcore.M2' well and source
+Cw_vg   vg   vss 5f  ; fbbias sink to the fbcore gates
+Cw_sho  sho  vss 5f  ; shaper tau1 output to the follower gate
+Cw_out  out  vss 15f ; follower to the channel's output pin
+Cw_ib1  ib_pre vss 5f ; bias lines, ~50 um each
+Cw_ib2  ib_fb  vss 5f
+Cw_ib3  ib_sh  vss 5f
+Cw_ib4  ib_buf vss 5f
+.ends digqpre
