@@ -29,7 +29,7 @@ import re
 import sys
 
 import numpy as np
-from scipy import stats
+from scipy import optimize, stats
 
 CINJ = 50e-15          # injection capacitor of every bench, F
 QE = 1.602176634e-19   # electron charge, C
@@ -289,6 +289,62 @@ def post_pulse(d):
             "tpeak_ns": 1e9 * (tp - te), "baseline_v": base}
 
 
+LEAVES = {"xpre": "preamp", "xfbc": "fbcore", "xfbb": "fbbias", "xpz": "polezero",
+          "xsh": "shaper", "xbuf": "buffer", "xbias": "bias"}
+
+
+def read_ascii_raw(path):
+    """Read an ngspice ASCII rawfile of one real-valued plot: (names, data)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such rawfile")
+    with open(path) as f:
+        lines = f.read().split("\n")
+    try:
+        nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        i = next(k for k, l in enumerate(lines) if l.startswith("Variables:"))
+        names = [lines[i + 1 + k].split()[1] for k in range(nv)]
+        j = next(k for k, l in enumerate(lines) if l.startswith("Values:"))
+        tok = " ".join(lines[j + 1:]).split()
+        vals = np.array([float(t.split(",")[0]) for t in tok], float)
+        data = vals.reshape(npts, nv + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise MeasureError(f"{path}: unparsed rawfile ({exc})") from exc
+    return names, data
+
+
+def noise_shares(names, data, per_v):
+    """ENC share (e- rms) of each leaf of the channel and of the bridged-T
+    resistors, from the per-generator output noise spectra (V/sqrt(Hz)) of
+    ngspice's noise1 plot. A device's total is skipped where its generators
+    are listed; generators of one name are each counted."""
+    f = data[:, 0]
+    if names[0] != "frequency":
+        raise MeasureError("the noise rawfile does not start with frequency")
+    listed = set(names)
+    power = {}
+    total = None
+    for i, n in enumerate(names):
+        if n == "onoise_spectrum":
+            total = np.trapezoid(data[:, i] ** 2, f)
+        if not n.startswith("onoise_") or n == "onoise_spectrum":
+            continue
+        if any(m.startswith(n + "_") for m in listed):
+            continue
+        parts = n.split(".")
+        key = LEAVES.get(parts[2], "bench") if len(parts) > 3 and parts[1] == "xdut" else "bench"
+        p = np.trapezoid(data[:, i] ** 2, f)
+        power[key] = power.get(key, 0.0) + p
+        if key == "shaper" and parts[3].startswith("xrt"):
+            power["rt"] = power.get("rt", 0.0) + p
+    if total is None or not power:
+        raise MeasureError("the noise rawfile holds no output noise spectra")
+    parts_sum = sum(v for k, v in power.items() if k != "rt")
+    if abs(parts_sum / total - 1) > 0.02:
+        raise MeasureError(f"the generators add up to {parts_sum / total:.3f} of the total output noise power")
+    return {f"enc_{k}_e": math.sqrt(v) * per_v for k, v in sorted(power.items())}
+
+
 def post_noise(d):
     w = read_wrdata(os.path.join(d, "noise.dat"))
     (te, step), = injection_edges(w["time"], w["v(src)"])
@@ -298,7 +354,10 @@ def post_noise(d):
     if not vn > 0:
         raise MeasureError(f"integrated output noise {vn} V")
     per_e = peak / (q / QE)
-    return {"enc_e": vn / per_e, "gain_mv_fc": 1e3 * peak / (q * 1e15)}
+    out = {"enc_e": vn / per_e, "gain_mv_fc": 1e3 * peak / (q * 1e15)}
+    names, data = read_ascii_raw(os.path.join(d, "noise1.raw"))
+    out.update(noise_shares(names, data, 1.0 / per_e))
+    return out
 
 
 def post_decay(d):
@@ -365,9 +424,53 @@ def post_startup(d):
     return {"settle_us": 1e6 * settle_time(w["time"], {n: w[n] for n in names}, finals, tols)}
 
 
+def fit_biquad(f, h, fmax):
+    """Fit H = A (1 + s tauz) / (1 + s tau0 / Q + (s tau0)^2) to a measured
+    complex response up to fmax. Returns (Q, tau0, tauz, A)."""
+    f = np.asarray(f, float)
+    h = np.asarray(h, complex)
+    sel = (f > 0) & (f <= fmax)
+    if sel.sum() < 8:
+        raise MeasureError("too few points below the fit's upper frequency")
+    s = 2j * np.pi * f[sel]
+    hm = h[sel]
+    a0 = abs(hm[0]) * np.sign(hm[0].real)   # scale, with the amplifier's sign
+    if not abs(a0) > 0:
+        raise MeasureError("no response at the lowest frequency")
+
+    def model(p):
+        a, tz, t0, q = a0 * p[0], 1e-9 * p[1], 1e-9 * p[2], p[3]
+        return a * (1 + s * tz) / (1 + s * t0 / q + (s * t0) ** 2)
+
+    def resid(p):
+        r = (model(p) - hm) / np.abs(hm)
+        return np.concatenate([r.real, r.imag])
+
+    best = None
+    for t0 in (10.0, 30.0, 60.0):
+        for q in (0.5, 0.7, 1.0):
+            sol = optimize.least_squares(resid, [1.0, t0 / 1.4, t0, q],
+                                         bounds=([0.1, 0.1, 1.0, 0.1], [10, 1e3, 1e3, 5]),
+                                         x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12)
+            if best is None or sol.cost < best.cost:
+                best = sol
+    rms = math.sqrt(2 * best.cost / (2 * sel.sum()))
+    if rms > 0.05:
+        raise MeasureError(f"the biquad does not fit the response (rms error {rms:.3f})")
+    a, tz, t0, q = best.x
+    return float(q), 1e-9 * float(t0), 1e-9 * float(tz), float(a * abs(a0))
+
+
+def post_shaper_q(d):
+    w = read_wrdata(os.path.join(d, "shaper_q.dat"))
+    h = w["hre"] + 1j * w["him"]
+    q, t0, tz, a = fit_biquad(w["frequency"], h, 5e6)
+    return {"shaper_q": q, "tau0_ns": 1e9 * t0, "tauz_ns": 1e9 * tz, "rdc_kohm": 1e-3 * a}
+
+
 POSTS = {"pulse": post_pulse, "noise": post_noise, "decay": post_decay,
          "linearity": post_linearity, "tail": post_tail, "swing": post_swing,
-         "startup": post_startup}
+         "startup": post_startup, "shaper_q": post_shaper_q}
 
 
 def main(argv):

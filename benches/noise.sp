@@ -13,8 +13,13 @@ Rsrc inj src 50
 Vsrc src 0 PWL(0 0 2u 0 2.001u -0.1) ac 1
 XCadc out 0 cap_cmim w=25.8u l=25.8u
 .control
-* .noise first, with the default saves, from the operating point
-noise v(out) vsrc dec 20 100 2g
+* .noise first, with the default saves, from the operating point; the
+* generators' spectra (noise1, pts_per_summary 1) go to noise1.raw for the
+* ENC share of each leaf (DR5)
+noise v(out) vsrc dec 20 100 2g 1
+setplot noise1
+set filetype=ascii
+write noise1.raw all
 setplot noise2
 let vn = onoise_total
 echo "onoise_total_v = $&vn"

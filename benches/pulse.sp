@@ -37,6 +37,9 @@ let x = v(out)
 echo "op_out_v = $&x"
 echo "va_in_mv = $&va_in_mv"
 echo "shin_in_mv = $&shin_in_mv"
+* room above sha at rest (level table: sha <= vdd - 0.30 V, with 50 mV margin)
+let x = 1000*(v(vdd) - v(xdut.xsh.sha))
+echo "sha_top_mv = $&x"
 save v(src) v(out)
 tran 0.2n 3.2u 0 1n
 set wr_singlescale

@@ -13,10 +13,12 @@ Rsrc inj src 50
 Vsrc src 0 PWL(0 0 2u 0 2.001u -0.4)
 XCadc out 0 cap_cmim w=25.8u l=25.8u
 .control
-save v(src) v(out) v(xdut.pre) v(xdut.xsh.sha) v(xdut.sho)
+save v(vdd) v(src) v(out) v(xdut.pre) v(xdut.xsh.sha) v(xdut.sho)
 tran 0.5n 7.5u 0 2n
 let x = vecmax(v(xdut.pre))
 echo "pre_max_v = $&x"
+let x = 1000*(v(vdd)[0] - vecmax(v(xdut.pre)))
+echo "pre_top_mv = $&x"
 let x = vecmin(v(xdut.xsh.sha))
 echo "sha_min_v = $&x"
 let x = vecmin(v(out))

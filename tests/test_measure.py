@@ -213,3 +213,67 @@ def test_post_on_tail_case(tmp_path):
                        env=env, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert "undershoot_pct = 1.5" in r.stdout
+
+
+# ------------------------------------------------------------ noise shares
+def write_raw(path, names, rows):
+    with open(path, "w") as f:
+        f.write("Title: test\nPlotname: Noise Spectral Density Curves\nFlags: real\n")
+        f.write(f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n")
+        for i, n in enumerate(names):
+            f.write(f"\t{i}\t{n}\tvoltage\n")
+        f.write("Values:\n")
+        for k, row in enumerate(rows):
+            f.write(f" {k}\t{row[0]:.12e}\n")
+            for v in row[1:]:
+                f.write(f"\t{v:.12e}\n")
+
+
+def test_noise_shares_of_white_generators(tmp_path):
+    # white densities over 0..1 MHz: power = density^2 * 1 MHz, per leaf;
+    # the device total (no suffix) is skipped where its generators are listed
+    f = np.linspace(0, 1e6, 11)
+    names = ["frequency", "onoise_spectrum",
+             "onoise_n.xdut.xpre.xm1.nsg13_lv_nmos",
+             "onoise_n.xdut.xpre.xm1.nsg13_lv_nmos_idid",
+             "onoise_n.xdut.xsh.xrt1.nr1_thermal",
+             "onoise_n.xdut.xsh.xm1.nsg13_lv_nmos_idid"]
+    a, b, c = 3e-9, 4e-9, 12e-9
+    total = math.sqrt(a * a + b * b + c * c)
+    rows = [[x, total, a, a, b, c] for x in f]
+    write_raw(tmp_path / "n.raw", names, rows)
+    nm, data = m.read_ascii_raw(str(tmp_path / "n.raw"))
+    shares = m.noise_shares(nm, data, per_v=1.0)
+    assert shares["enc_preamp_e"] == pytest.approx(a * 1e3, rel=1e-9)
+    assert shares["enc_rt_e"] == pytest.approx(b * 1e3, rel=1e-9)
+    assert shares["enc_shaper_e"] == pytest.approx(math.sqrt(b * b + c * c) * 1e3, rel=1e-9)
+
+
+def test_noise_shares_must_add_up(tmp_path):
+    f = np.linspace(0, 1e6, 11)
+    names = ["frequency", "onoise_spectrum", "onoise_n.xdut.xpre.xm1.nsg13_lv_nmos_idid"]
+    write_raw(tmp_path / "n.raw", names, [[x, 5e-9, 3e-9] for x in f])
+    nm, data = m.read_ascii_raw(str(tmp_path / "n.raw"))
+    with pytest.raises(m.MeasureError, match="add up"):
+        m.noise_shares(nm, data, per_v=1.0)
+
+
+# ------------------------------------------------------------ shaper Q
+@pytest.mark.parametrize("q,t0,tz", [(0.707, 30e-9, 21e-9), (0.5, 25e-9, 18e-9), (0.9, 40e-9, 28e-9)])
+def test_fit_biquad_finds_known_q(q, t0, tz):
+    f = np.logspace(3, 9, 241)
+    s = 2j * np.pi * f
+    h = -64e3 * (1 + s * tz) / (1 + s * t0 / q + (s * t0) ** 2)
+    fq, ft0, ftz, a = m.fit_biquad(f, h, 5e6)
+    assert fq == pytest.approx(q, rel=1e-3)
+    assert ft0 == pytest.approx(t0, rel=1e-3)
+    assert ftz == pytest.approx(tz, rel=1e-3)
+    assert a == pytest.approx(64e3, rel=1e-3)
+
+
+def test_fit_biquad_rejects_what_is_not_a_biquad():
+    f = np.logspace(3, 9, 241)
+    s = 2j * np.pi * f
+    h = 1e4 / (1 + s * 1e-6) ** 4
+    with pytest.raises(m.MeasureError):
+        m.fit_biquad(f, h, 5e6)
