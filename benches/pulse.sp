@@ -37,6 +37,15 @@ let x = v(out)
 echo "op_out_v = $&x"
 echo "va_in_mv = $&va_in_mv"
 echo "shin_in_mv = $&shin_in_mv"
+* DR1: the I2' sink in fbbias (XMsk1) stays saturated; M2' (n units) carries I2'
+let i2p = @n.xdut.xfbc.xm2p.nsg13_lv_pmos[ids]
+let isk = @n.xdut.xfbb.xmsk1.nsg13_lv_nmos[ids]
+let x = 1e9*i2p
+echo "op_i2p_na = $&x"
+let x = i2p/isk
+echo "op_m2p_ratio = $&x"
+let x = 1000*(v(xdut.vg) - @n.xdut.xfbb.xmsk1.nsg13_lv_nmos[vdss])
+echo "op_sink_margin_mv = $&x"
 * room above sha at rest (level table: sha <= vdd - 0.30 V, with 50 mV margin)
 let x = 1000*(v(vdd) - v(xdut.xsh.sha))
 echo "sha_top_mv = $&x"

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Generator of the plots in docs/ (make plots), from the waveforms that the
+last `signoff run signoff/digqpre.toml` left in build/signoff/digqpre/spec.
+Every plot is of the schematic (release 0.1: no layout is extracted yet) and
+names the run folder it was drawn from.
+
+  docs/pulse.png      out after 5 fC at the five corners (pulse bench)
+  docs/linearity.png  out for 0..20 fC at tt, 0 and 50 nA (linearity bench)
+  docs/tail.png       out after 20 fC at 50 nA, 5 us, at the five corners (tail bench)
+"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure as m  # noqa: E402
+
+RUN = os.path.join("build", "signoff", "digqpre", "spec")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def load(bench, where, name):
+    path = os.path.join(RUN, bench, where, name)
+    w = m.read_wrdata(path)
+    (te, _), *_ = m.injection_edges(w["time"], w["v(src)"])
+    return w, te
+
+
+def pulse():
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for c in CORNERS:
+        w, te = load("pulse", c, "pulse.dat")
+        base = m.baseline_at(w["time"], w["v(out)"], te)
+        ax.plot((w["time"] - te) * 1e9, (w["v(out)"] - base) * 1e3, label=c)
+    ax.set_xlim(-20, 400)
+    ax.set_xlabel("time after the injection edge (ns)")
+    ax.set_ylabel("out - baseline (mV)")
+    ax.set_title("5 fC into 1 pF, schematic (pulse bench, signoff run)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join("docs", "pulse.png"))
+
+
+def tail():
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for c in CORNERS:
+        w, te = load("tail", c, "tail.dat")
+        base = m.baseline_at(w["time"], w["v(out)"], te)
+        _, peak, _ = m.negative_pulse(w["time"], w["v(out)"], te, 1e-6)
+        ax.plot((w["time"] - te) * 1e6, 100 * (w["v(out)"] - base) / peak, label=c)
+    ax.set_ylim(-5, 5)
+    ax.axhline(2, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("time after the injection edge (us)")
+    ax.set_ylabel("out - baseline (% of peak)")
+    ax.set_title("tail after 20 fC at 50 nA, schematic (tail bench, signoff run)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join("docs", "tail.png"))
+
+
+def linearity():
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for where, label in (("tt_ileak_0", "0 nA"), ("tt_ileak_5e-08", "50 nA")):
+        w = m.read_wrdata(os.path.join(RUN, "linearity", where, "linearity.dat"))
+        qs, peaks = [], []
+        for te, step in m.injection_edges(w["time"], w["v(src)"]):
+            _, peak, _ = m.negative_pulse(w["time"], w["v(out)"], te, 1e-6)
+            qs.append(m.charge_of_step(step) * 1e15)
+            peaks.append(peak * 1e3)
+        inl, slope, off = m.inl_pct([0] + qs, [0] + [p / 1e3 for p in peaks])
+        ax.plot(qs, peaks, "o-", label=f"{label}: INL {inl:.2f} %")
+    ax.set_xlabel("charge (fC)")
+    ax.set_ylabel("output peak (mV)")
+    ax.set_title("transfer at tt, schematic (linearity bench, signoff run)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join("docs", "linearity.png"))
+
+
+if __name__ == "__main__":
+    if not os.path.isdir(RUN):
+        sys.exit(f"plots.py: {RUN} is missing: run `signoff run signoff/digqpre.toml` first")
+    os.makedirs("docs", exist_ok=True)
+    pulse()
+    tail()
+    linearity()
