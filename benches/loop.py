@@ -3,11 +3,12 @@
 by Tian's injection (a voltage and a current injection at one break point,
 two AC runs, the DC loop closed), on the whole channel.
 
-usage: python3 benches/loop.py preamp|shaper   (a signoff command bench)
+usage: python3 benches/loop.py preamp|shaper|replica   (a signoff command bench)
 
-Both loops close inside their leaf (Cf and the bridged-T are in the leaf),
-so the only point that every path of the loop crosses is the gate of the
-amplifier's input device, XM1. This script copies the netlist that signoff
+The loops close inside their leaf (Cf and the bridged-T are in the leaf;
+fbbias's replica of M1's branch is in unity feedback), so the only point
+that every path of a loop crosses is the gate of its input device: XM1 in
+preamp and shaper, XM1r in fbbias. This script copies the netlist that signoff
 wrote ($SIGNOFF_NETLIST) into the run folder, opens that one wire there (the
 gate of XM1 in the leaf goes to tian_b; a 0 V source with the AC voltage
 injection joins it to the original net, a current source injects into the
@@ -30,9 +31,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, phase_margin, read_wrdata  # noqa: E402
 
-LEAF = {"preamp": ("preamp", "xpre"), "shaper": ("shaper", "xsh")}
+LEAF = {"preamp": ("preamp", "xpre", "xm1"), "shaper": ("shaper", "xsh", "xm1"),
+        "replica": ("fbbias", "xfbb", "xm1r")}
 
-DECK = """loop {which}: Tian injection at the gate of XM1 in {leaf}
+DECK = """loop {which}: Tian injection at the gate of {dev} in {leaf}
 .include {header}
 .include {netlist}
 .include {root}/spice/digqpre.spice
@@ -68,8 +70,8 @@ wrdata loop.dat tre tim
 """
 
 
-def open_loop_netlist(text, leaf):
-    """Return the netlist with the gate of XM1 in .subckt leaf moved to
+def open_loop_netlist(text, leaf, dev="xm1"):
+    """Return the netlist with the gate of device dev in .subckt leaf moved to
     tian_b, and the injection sources added inside that subcircuit."""
     lines = text.split("\n")
     start = next((i for i, l in enumerate(lines)
@@ -79,9 +81,9 @@ def open_loop_netlist(text, leaf):
     end = next((i for i in range(start, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
     if end is None:
         raise MeasureError(f".subckt {leaf} has no .ends")
-    hits = [i for i in range(start, end) if re.match(r"\s*xm1\s", lines[i], re.I)]
+    hits = [i for i in range(start, end) if re.match(rf"\s*{dev}\s", lines[i], re.I)]
     if len(hits) != 1:
-        raise MeasureError(f".subckt {leaf} has {len(hits)} instances XM1, not one")
+        raise MeasureError(f".subckt {leaf} has {len(hits)} instances {dev}, not one")
     tok = lines[hits[0]].split()
     gate = tok[2]
     tok[2] = "tian_b"
@@ -97,10 +99,10 @@ def open_loop_netlist(text, leaf):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in LEAF:
-        print("usage: loop.py preamp|shaper", file=sys.stderr)
+        print("usage: loop.py preamp|shaper|replica", file=sys.stderr)
         return 2
     which = argv[1]
-    leaf, inst = LEAF[which]
+    leaf, inst, dev = LEAF[which]
     try:
         d = os.environ["SIGNOFF_DIR"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -112,14 +114,14 @@ def main(argv):
     root = os.getcwd()
     try:
         with open(netlist) as f:
-            opened = open_loop_netlist(f.read(), leaf)
+            opened = open_loop_netlist(f.read(), leaf, dev)
     except (OSError, MeasureError) as exc:
         print(f"loop.py: can't open the loop: {exc}", file=sys.stderr)
         return 1
     with open(os.path.join(d, "cells_tian.spice"), "w") as f:
         f.write(opened)
     with open(os.path.join(d, "loop.sp"), "w") as f:
-        f.write(DECK.format(which=which, leaf=leaf, inst=inst, header=header,
+        f.write(DECK.format(which=which, leaf=leaf, inst=inst, dev=dev.upper(), header=header,
                             netlist=os.path.join(d, "cells_tian.spice"), root=root, cdet=cdet))
     r = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=d, capture_output=True, text=True)
     with open(os.path.join(d, "loop.log"), "w") as f:

@@ -14,8 +14,9 @@
 *   ib   bias input: the bias block SINKS 10 uA out of this pin (node 0.55 V tt, 0.35 V ss_cold)
 *   vdd  supply 1.08..1.32 V;  vss  ground
 * Supply current ~0.98 mA at tt (M4 0.96 mA + 10 + 5 + 5 + 5 uA bias branches); budget 1.0 mA (+0.2).
-* Channel (schematic, signoff sim): loop gain t0 61.3 dB ff_hot, 66.6 dB tt at 1 pF, PM > 100 deg;
-* preamp share of ENC 74 e- at tt (M1 43, M4 31, Mns 29, Rfp 22, Mc 21, R4 19, Rfn 17).
+* Channel (schematic, signoff run of release 0.1): loop gain t0 61.5 dB ff_hot, 66.7 dB tt at 1 pF
+* (loop_preamp, Tian), phase margin 93..96 deg; preamp share of ENC 77 e- at tt (noise bench; in a
+* helper run: M1 43, M4 31, Mns 29, Rfp 22, Mc 21, R4 19, Rfn 17).
 .subckt preamp in pre ib vdd vss
 * --- input branch: takes the 10 uA; diode of the M4 mirror at M4's V_SD ---
 XRb   vdd sb vss rppd w=1u l=15.3u               ; 4 kohm, 40 mV: 94 x R4, the mirror ratio is set by resistors

@@ -6,17 +6,18 @@
 *         0.314 V tt, 0.415 V ss_cold, 0.218 V ff_hot; shin - in within +-1 mV at
 *         every corner). Receives k*i_in from polezero.C1 and fbcore.M3; signal current flows INTO shin.
 *   sho   output to the buffer: rests at sha's rest level, NEGATIVE-going pulse
-*         (~9 mV/fC of detector charge at tt; 7.93 mV/fC at out).
+*         (8.47 mV/fC at out at tt, whole channel).
 *   ib    bias input: the bias block sinks 10 uA out of this pin (node at vdd - V_SG(XMpb)
 *         ~0.55 V at ss_cold, >= 0.3 V at every corner).
 *   vdd, vss  supplies.
+* Figures: the signoff run of release 0.1 (schematic), unless a line names another run.
 * Levels (channel, pulse/tail benches): sha = sho rest 0.723 ss_cold (limit vdd-0.35 = 0.73), 0.733 ss_hot,
 *   0.762 tt, 0.799 ff_cold, 0.793 ff_hot: sha = Vth(divider, 0.553*vdd) + shin - V_GS(XMr).
-*   sha falls ~2.2 x the sho peak plus k*Ileak*(R1+R2) with leakage (min 0.315 V at ss_cold, 20 fC, 50 nA).
+*   sha falls ~2.2 x the sho peak plus k*Ileak*(R1+R2) with leakage (min 0.303 V at ss_cold, 20 fC, 50 nA).
 * Supply current 0.347 mA at tt (transient, whole channel, scratch/ish.sp): fold source 275 uA, lift
 *   divider + master + copy ~35 uA, bias branches incl. the 10 uA of ib.
-* Whole channel at tt: 7.93 mV/fC at out, peaking 53 ns, Q = 0.706 from AC (v(sha)/i(shin), 2nd-order fit
-*   100 kHz..10 MHz, lift included), shaper loop pm 71 deg.
+* Whole channel at tt: 8.47 mV/fC at out, peaking 52.6 ns, Q = 0.706 from AC (shaper_q bench: v(sha)/i(shin),
+*   2nd-order fit up to 5 MHz, lift included), shaper loop pm 74 deg (loop_shaper).
 *
 * Structure: NMOS-input folded cascode (input finger = M1's finger at M1's current per finger,
 * fold node at vdd-0.20 V so that shin = in), output sha. Bridged-T from sha to shin, unequal arms:
@@ -27,7 +28,8 @@
 * master that sees the rest level it must make (divider from vdd, Thevenin 20k; Rth + Rrep + Rsr = R2).
 * Every mirror gate that reaches the signal is filtered (rppd + capacitor, anti-parallel start-up diodes).
 * Lowpass R1t/(MIM + NMOS gate) from sha to sho, tau1 = 2.2*tauz.
-* Noise (tt, whole channel, .noise at out 100 Hz..2 GHz, ENC 155 e-): shaper 97 e-: lift sink Rs 56 and
+* Noise (tt, whole channel, .noise at out 100 Hz..2 GHz, ENC 143 e-): shaper 90 e- (RT 47 e-); with the
+*   first-cut preamp (helper run, ENC 155 e-) the shaper's 97 e- were: lift sink Rs 56 and
 *   Ml 29 (mid -> sha is flat from 100 Hz, the floor is ~4kT*I_L/(V_Rs + 2nUT)), R2 33, R1 38, tau1 R 24,
 *   fold source (XRfa 24, XMpb 21, XM2 19).
 *

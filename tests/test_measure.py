@@ -277,3 +277,36 @@ def test_fit_biquad_rejects_what_is_not_a_biquad():
     h = 1e4 / (1 + s * 1e-6) ** 4
     with pytest.raises(m.MeasureError):
         m.fit_biquad(f, h, 5e6)
+
+
+# ------------------------------------------------------------ loop opening
+import loop  # noqa: E402
+
+NET = """* two leaves
+.subckt preamp in pre ib vdd vss
+XM1   fold in vss vss sg13_lv_nmos w=400u l=0.3u ng=80 ; input
+XCf   in pre cap_cmim w=8.1u l=8.1u
+.ends preamp
+.subckt shaper shin sho ib vdd vss
+XM1   fold shin vss vss sg13_lv_nmos w=80u l=0.3u ng=16
+.ends shaper
+"""
+
+
+def test_open_loop_moves_only_the_input_gate():
+    out = loop.open_loop_netlist(NET, "shaper")
+    lines = out.split("\n")
+    sh = lines.index(".subckt shaper shin sho ib vdd vss")
+    assert lines[sh + 1].split()[:4] == ["XM1", "fold", "tian_b", "vss"]
+    assert "Vtian tian_b tian_a dc 0 ac 1" in lines
+    assert "Itian 0 tian_a dc 0 ac 0" in lines
+    assert "Vtian_a tian_a shin 0" in lines
+    # the preamp is untouched
+    assert "XM1   fold in vss vss sg13_lv_nmos w=400u l=0.3u ng=80 ; input" in lines
+
+
+def test_open_loop_needs_one_input_device():
+    with pytest.raises(m.MeasureError, match="no .subckt"):
+        loop.open_loop_netlist(NET, "buffer")
+    with pytest.raises(m.MeasureError, match="instances"):
+        loop.open_loop_netlist(NET.replace("XM1   fold shin", "XM9   fold shin"), "shaper")

@@ -14,10 +14,11 @@ A scaled copy of the feedback device (M3, k units) with k units of Cf's
 capacitor (C1) cancels the feedback pole, its nonlinearity included, straight
 into the shaper's virtual ground.
 
-This is release 0.1: every block is first-cut transistors (schematics), the
-channel works at the typical corner, and every row of the specification has
-its bench at every corner it names. Corners, mismatch, the drawn core, the
-model and the datasheet come in releases 0.2 and 0.3.
+This is release 0.1: every block is transistors (schematics; preamp and
+shaper in their second cut), the channel shapes 5 fC pulses at the typical
+corner, and every row of the specification has its bench and is measured at
+every corner it names. The drawn and extracted core, the model and the
+datasheet come in releases 0.2 and 0.3.
 
 ## Block diagram
 
@@ -41,8 +42,8 @@ model and the datasheet come in releases 0.2 and 0.3.
 | port | direction | level (tt) | meaning |
 |---|---|---|---|
 | in | input | ~0.32 V (V_GS of M1) | detector node; collected electrons pull charge out of it |
-| out | output | baseline ~0.4 V | negative-going semi-Gaussian pulse, ~9 mV/fC, into a 1 pF ADC sampling capacitor |
-| iref | input | ~0.4 V | 10 uA reference current into the channel |
+| out | output | baseline 0.49 V (0.38 V at ss_cold) | negative-going semi-Gaussian pulse, 8.5 mV/fC, into a 1 pF ADC sampling capacitor |
+| iref | input | ~0.48 V | 10 uA reference current into the channel |
 | vdd, vss | supply | 1.2 V, 0 V | 1.08 to 1.32 V |
 
 Leaves, one subcircuit a file in spice/: bias, preamp, fbcore, fbbias,
@@ -51,7 +52,30 @@ loads.
 
 ## Results
 
-RESULTS_TABLE
+From the signoff run of release 0.1 (`signoff run signoff/digqpre.toml`, as
+CI runs it), on the schematics of every leaf with estimated wire loads: no
+layout is drawn or extracted yet. Worst over the five corners (tt 1.2 V 27 C,
+ss 1.08 V at -40 and 85 C, ff 1.32 V at -40 and 85 C) unless a corner is named.
+
+| row of the specification | limit | result (schematic) | status |
+|---|---|---|---|
+| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 143 e- at tt, 171 e- at ff_hot | met (stretch missed); the row asks the extracted core: release 0.2 |
+| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 8.47 mV/fC at tt; 0.916 .. 1.080 | met |
+| feedback resistance, largest over smallest | <= 2.0 | 5.15 .. 9.79 MOhm, 1.90 | met (schematic) |
+| peaking time at 1 pF | 35 .. 70 ns | 43.1 .. 62.9 ns (52.6 at tt) | met |
+| INL over 0 .. 20 fC at 0 and 50 nA | <= 1 % | 0.89 % (ff_hot, 0 nA) | met |
+| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 1.40 % (ss_hot); samples <= 1.37 % | met |
+| power at tt, 1.2 V | <= 2.4 mW | 1.71 mW | met |
+| output peak at 5 fC (function) | >= 30 mV | 42.4 mV at tt, 38.8 mV at ss_hot | met |
+| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 93 deg; 71 deg | met |
+| start-up after a 1 us supply ramp | <= 20 us | 18.3 us (ss_hot) | met |
+| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 5.3 % (ff_hot) | missed (stretch) |
+| model against transistors, 10 fC peak | <= 5 % | no model yet | pending (release 0.3) |
+
+signoff/pending lists what is open, with reasons; docs/review.md gives the
+design review's findings with their runs and figures. The plots in docs/
+(pulse.png, tail.png, linearity.png, drawn by scripts/plots.py from the same
+run) are of the schematic.
 
 ## Set up and run
 

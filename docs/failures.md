@@ -53,7 +53,8 @@ the benches named; none is from an extracted layout.
     0.72 - 0.25 = 0.47 V, out >= 0.20 V needs V_GS <= 0.27 V, which costs
     0.3 pF of input capacitance (W = 200 um). Kept at 0.09 pF: the lowest
     out is 0.158 V on the block bench, inside the 0.15 V limit but not with
-    its 50 mV margin. Open (docs/review.md, DR6).
+    its 50 mV margin. In the channel (signoff run of release 0.1) the lowest
+    out at ss_cold is 0.166 V. Open on its margin (docs/review.md, DR6).
 13. **Buffer sink 40 mV from saturation.** Fix: the sink from 40u/4u to 80u/4u
     (54 mV).
 14. **Mirror noise in the buffer ~45 % of its noise power.** Fix: a
@@ -74,4 +75,50 @@ the benches named; none is from an extracted layout.
     holds (M3's 16 units carry 16 times the junction; the charge into shin
     is 0.99 k Q). Fix of the measurement: the decay bench takes Cf as the
     charge over pre's step in the same run. The gain target (9.5 mV/fC)
-    is missed by the same 16 % (8.56 mV/fC at tt): open.
+    is missed by the same 16 % (8.56 mV/fC at tt with the first cut, 8.47
+    with the second, whose shaper gives up 7 % of gain for sha's swing).
+
+### the channel's first cut, and the second cut of preamp and shaper
+
+The first cut of every leaf, wired as the channel, missed three rows in its
+first signoff run (schematic): ENC 175 to 227 e- (limit 200), INL 2.30 % at
+ff_hot and 1.21 % at ff_cold (limit 1 %), start-up 47.7 us at tt (limit
+20 us). The second cut of preamp and shaper, below, meets all three (ENC
+124 to 171 e-, INL <= 0.89 %, start-up <= 18.3 us).
+
+18. **Preamp open-loop gain 48 dB at ff_hot.** pre rests at 0.21 V there and
+    the sink's cascode had 58 mV across it (triode); M4 was also just out of
+    saturation. With ~3.6 pF at in (M1's Miller part included) the charge
+    left on the input moved with the signal: expansive INL, 2.30 % at ff_hot.
+    Fix: a regulated cascode on the sink (Ma, 5 uA, holds ns at V_GS(Ma),
+    which follows in): loop gain 61.5 dB at ff_hot, 66.7 dB at tt.
+19. **A long-L single sink instead of the cascode** gave only ~20 kOhm
+    (40 to 55 uS at 0.11 mA). Rejected.
+20. **A larger output branch (0.16 mA) made INL worse** (1.83 to 2.06 %),
+    the output resistance falling as 1/I. Reverted.
+21. **Start-up of pre 23 us** after the larger gate-filter capacitors. Fix:
+    the filter resistors halved (the preamp's noise share +3 e-).
+22. **Rise of pre 10.5 ns at ss_hot** against the budget's 10 ns (first cut
+    10.7 ns on the same deck), with the 1.6 pF pole-zero load. Open; the
+    peaking time meets its row (62.9 ns at ss_hot).
+23. **The shaper's mirror references XMpb and XMp2 gave 89 and 87 e-** of
+    ENC: the x28 and x10 mirrors had no gate filter, and XMp2's noise also
+    reached sha through the lift's Ik x Rk on the flat midpoint-to-sha path.
+    Fix: filtered mirror gates (rppd + MIM, anti-parallel start-up diodes)
+    and a lift referenced to an rppd divider from vdd.
+24. **1/f noise of the lift devices** (0.3 um: 56 e- from XMl). Fix: 80u/1u.
+25. **The lift sink left saturation at ff_hot** as the midpoint dipped to
+    0.12 V in a 20 fC pulse: ~0.8 % of INL. Fix: unequal bridged-T arms
+    (R1 = 0.3 of the sum at shin), the same transfer with half the dip.
+26. **The shaper stuck ~5 us at start-up at ss_cold** when XMnc's gate went
+    on the filtered vbnf: the vcp/vbn self-bias loop locked. Fix: XMnc back
+    on vbn.
+27. **sho settled in 14.9 us** with filter time constants of 2 to 3 us (and
+    47.7 us with the first cut's 10 us lift filter). Fix: <= 1 us (+0.3 e-).
+28. **Trimming C3 for Q = 0.707 raised the undershoot** from 0.14 to 0.73 %
+    at tt (1.37 % at ss_cold in the signoff run); within the 2 % limit.
+29. **sha's swing does not fit at 1.08 V at the first gain.** sha swings
+    ~2.2 x the sho peak plus k I_L (R1 + R2); at ss_cold the swing was
+    0.435 V in a 0.43 V window. Fix: the shaper's gain 7 % lower (~3 e- of
+    ENC). The window is still only ~10 mV wider than the swing (row
+    sha_room_rest, pending).
