@@ -20,6 +20,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff:
+	@echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
 	signoff run $(CONFIG)
 
 $(BENCHES):
