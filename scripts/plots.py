@@ -29,38 +29,41 @@ def load(bench, where, name):
     return w, te
 
 
-def pulse():
+def corners(bench, dat, xscale, xlabel, ylabel, title, png, relative=False, ylim=None, xlim=None, line=None):
+    """out minus its baseline at the five corners, in mV or in % of the peak."""
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for c in CORNERS:
-        w, te = load("pulse", c, "pulse.dat")
+        w, te = load(bench, c, dat)
         base = m.baseline_at(w["time"], w["v(out)"], te)
-        ax.plot((w["time"] - te) * 1e9, (w["v(out)"] - base) * 1e3, label=c)
-    ax.set_xlim(-20, 400)
-    ax.set_xlabel("time after the injection edge (ns)")
-    ax.set_ylabel("out - baseline (mV)")
-    ax.set_title("5 fC into 1 pF, schematic (pulse bench, signoff run)", fontsize=9)
+        scale = 1e3
+        if relative:
+            _, peak, _ = m.negative_pulse(w["time"], w["v(out)"], te, 1e-6)
+            scale = 100 / peak
+        ax.plot((w["time"] - te) * xscale, (w["v(out)"] - base) * scale, label=c)
+    if xlim:
+        ax.set_xlim(*xlim)
+    if ylim:
+        ax.set_ylim(*ylim)
+    if line is not None:
+        ax.axhline(line, color="k", lw=0.8, ls="--")
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join("docs", "pulse.png"))
+    fig.savefig(os.path.join("docs", png))
+
+
+def pulse():
+    corners("pulse", "pulse.dat", 1e9, "time after the injection edge (ns)", "out - baseline (mV)",
+            "5 fC into 1 pF, schematic (pulse bench, signoff run)", "pulse.png", xlim=(-20, 400))
 
 
 def tail():
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for c in CORNERS:
-        w, te = load("tail", c, "tail.dat")
-        base = m.baseline_at(w["time"], w["v(out)"], te)
-        _, peak, _ = m.negative_pulse(w["time"], w["v(out)"], te, 1e-6)
-        ax.plot((w["time"] - te) * 1e6, 100 * (w["v(out)"] - base) / peak, label=c)
-    ax.set_ylim(-5, 5)
-    ax.axhline(2, color="k", lw=0.8, ls="--")
-    ax.set_xlabel("time after the injection edge (us)")
-    ax.set_ylabel("out - baseline (% of peak)")
-    ax.set_title("tail after 20 fC at 50 nA, schematic (tail bench, signoff run)", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join("docs", "tail.png"))
+    corners("tail", "tail.dat", 1e6, "time after the injection edge (us)", "out - baseline (% of peak)",
+            "tail after 20 fC at 50 nA, schematic (tail bench, signoff run)", "tail.png",
+            relative=True, ylim=(-5, 5), line=2)
 
 
 def linearity():
