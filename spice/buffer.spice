@@ -1,7 +1,8 @@
 * buffer: output source follower of the digqpre channel (IHP SG13G2, schematic)
 * Ports:
-*   sho  input, from the shaper's rppd/MIM lowpass (tau1); rests at ~0.72 V (ss_cold)
-*        to ~0.8 V (tt), ~2/3 vdd; the pulse is negative-going, up to ~0.25 V deep
+*   sho  input, from the shaper's rppd/MIM lowpass (tau1); rests at 0.72 V (ss_cold),
+*        0.76 V (tt), 0.80 V (ff_cold) in the channel (signoff run of release 0.1);
+*        the pulse is negative-going, up to ~0.25 V deep
 *   out  output = sho - V_GS(MSF); drives the ADC sampling capacitor (1 pF, outside)
 *   ib   bias input: the bias block SINKS 10 uA out of this pin (NMOS mirror drain);
 *        the pin sits at vdd - V_SG(MPD): 0.53 V ss_cold, 0.71 V tt, 0.91 V ff_hot

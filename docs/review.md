@@ -34,3 +34,19 @@ Shaper amplifier pole (budget <= 3 ns) and the preamp's open-loop gain
 (>= 60 dB): loop_shaper crosses over at 400 to 600 MHz; loop_preamp's loop
 gain at 1 kHz, a lower bound of the amplifier's open-loop gain, is 61.5 dB
 (ff_hot) to 67.5 dB (ff_cold) at 1 pF.
+
+## The level table at tt and at ss_cold
+
+From the same signoff run (pulse bench's operating point at rest; tail bench,
+20 fC at 50 nA, for the extremes). The limits are the architecture's level
+table, each with its 50 mV margin.
+
+| node | tt rest | tt extreme | ss_cold rest | ss_cold extreme | limit at ss_cold (with margin) | at ss_cold |
+|---|---|---|---|---|---|---|
+| in | 0.314 V | - | 0.414 V | - | <= 0.48 V (0.43 V) | met with margin |
+| va - in, shin - in | +0.02, -0.18 mV | - | +1.19, +0.31 mV | - | within 2 mV | met |
+| vg | 0.172 V | - | 0.136 V | - | >= 0.10 V (0.15 V) | limit met, margin 36 of 50 mV |
+| pre | 0.314 V | max 0.527 V | 0.414 V | max 0.594 V | <= vdd - 0.30 = 0.78 V (0.73 V) | met with margin |
+| sha | 0.762 V | min 0.331 V | 0.723 V | min 0.303 V | rest <= 0.78 V (0.73 V); min >= 0.25 V (0.30 V) | met with margin, by 7 and 3 mV |
+| sho | 0.762 V | - | 0.723 V | - | - | - |
+| out | 0.495 V | min 0.276 V | 0.380 V | min 0.166 V | >= 0.15 V (0.20 V) | limit met, margin 16 of 50 mV |
