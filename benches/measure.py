@@ -376,21 +376,24 @@ def post_decay(d):
             "rf_mim_mohm": 1e-6 * rf_from_fall(t9010, cf_mim)}
 
 
-def post_linearity(d):
-    w = read_wrdata(os.path.join(d, "linearity.dat"))
+def linearity_points(w):
+    """Charges (fC) and output peaks (V) of a linearity record: the zero
+    point from a window before the first injection, measured like the others
+    (baseline minus minimum), then one point per injection edge."""
     edges = injection_edges(w["time"], w["v(src)"])
-    # the zero-charge point: a window before the first injection, measured
-    # like the others (baseline minus minimum), so that the fit is honest
-    qs, peaks = [], []
     t0 = edges[0][0] - 1.5e-6
     base0 = baseline_at(w["time"], w["v(out)"], t0)
     sel = (w["time"] >= t0) & (w["time"] <= t0 + 1e-6)
-    qs.append(0.0)
-    peaks.append(base0 - float(np.min(w["v(out)"][sel])))
+    qs, peaks = [0.0], [base0 - float(np.min(w["v(out)"][sel]))]
     for te, step in edges:
         _, peak, _ = negative_pulse(w["time"], w["v(out)"], te, window=1e-6)
         qs.append(charge_of_step(step) * 1e15)
         peaks.append(peak)
+    return qs, peaks
+
+
+def post_linearity(d):
+    qs, peaks = linearity_points(read_wrdata(os.path.join(d, "linearity.dat")))
     inl, slope, _ = inl_pct(qs, peaks)
     return {"inl_pct": inl, "slope_mv_fc": 1e3 * slope, "points": float(len(qs))}
 

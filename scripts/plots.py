@@ -70,12 +70,9 @@ def linearity():
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for where, label in (("tt_ileak_0", "0 nA"), ("tt_ileak_5e-08", "50 nA")):
         w = m.read_wrdata(os.path.join(RUN, "linearity", where, "linearity.dat"))
-        qs, peaks = [], []
-        for te, step in m.injection_edges(w["time"], w["v(src)"]):
-            _, peak, _ = m.negative_pulse(w["time"], w["v(out)"], te, 1e-6)
-            qs.append(m.charge_of_step(step) * 1e15)
-            peaks.append(peak * 1e3)
-        inl, slope, off = m.inl_pct([0] + qs, [0] + [p / 1e3 for p in peaks])
+        qs, peaks = m.linearity_points(w)
+        inl, _, _ = m.inl_pct(qs, peaks)
+        peaks = [1e3 * p for p in peaks]
         ax.plot(qs, peaks, "o-", label=f"{label}: INL {inl:.2f} %")
     ax.set_xlabel("charge (fC)")
     ax.set_ylabel("output peak (mV)")
