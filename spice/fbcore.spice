@@ -8,8 +8,10 @@
 *   shin  shaper input, a virtual ground held at V(in) by the shaper (M3 drain)
 *   vg    common gate of M2, M3 and gate/drain of M2'; = va - V_SG(M2') (~0.17 V tt, ~0.13 V ss_cold)
 *   va    replica of V(in) from fbbias (M2' source and n-well)
+*   vss   ground: the substrate taps and guard rings of the drawn core (no device terminal
+*         in the schematic; the architecture, Layout: fbcore gains this port for its taps)
 * Current: I2' = 0.26 uA (sunk at vg by fbbias) through M2'; M2 carries the leakage, M3 k x that.
-.subckt fbcore in pre shin vg va
+.subckt fbcore in pre shin vg va vss
 * --- M2 / M3 array: one n-well tied to pre; row of 17 units + 2 dummies ---
 XMD1  pre pre pre pre sg13_lv_pmos w=8u l=0.3u ng=2 ; dummy (off: gate at source), row end
 XM2   in  vg pre pre sg13_lv_pmos w=8u l=0.3u ng=2  ; M2 = 1 U: R_f = n*UT/I2'; W/L 27 keeps vg >= 0.13 V at ss_cold
