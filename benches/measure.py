@@ -471,7 +471,65 @@ def post_shaper_q(d):
     return {"shaper_q": q, "tau0_ns": 1e9 * t0, "tauz_ns": 1e9 * tz, "rdc_kohm": 1e-3 * a}
 
 
-POSTS = {"pulse": post_pulse, "noise": post_noise, "decay": post_decay,
+def peak_drop_pct(charges, peaks):
+    """Largest fall of the peak from one charge to the next larger one, in %
+    of the smaller charge's peak; 0 where the peak never falls (RV1)."""
+    q = np.asarray(charges, float)
+    y = np.asarray(peaks, float)
+    if len(q) < 2 or len(q) != len(y) or np.any(np.diff(q) <= 0):
+        raise MeasureError("a charge sweep needs two or more growing charges with a peak each")
+    if not np.all(y > 0):
+        raise MeasureError("a charge of the sweep gave no pulse")
+    return float(max(0.0, np.max(100.0 * (y[:-1] - y[1:]) / y[:-1])))
+
+
+def post_overload(d):
+    """RV1: the 5 .. 200 fC sweep (each edge adds the next charge), then
+    5 fC 5 us after the largest. Each pulse's peak is measured within
+    5 us of its edge against out just before it."""
+    w = read_wrdata(os.path.join(d, "overload.dat"))
+    edges = injection_edges(w["time"], w["v(src)"])
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} injection edges, not a sweep and its 5 fC follower")
+    charges, peaks = [], []
+    for te, step in edges:
+        _, peak, _ = negative_pulse(w["time"], w["v(out)"], te, window=4.5e-6)
+        charges.append(1e15 * charge_of_step(step))
+        peaks.append(peak)
+    sweep_q, sweep_p = charges[:-1], peaks[:-1]
+    if abs(charges[-1] - charges[0]) > 0.01 * charges[0]:
+        raise MeasureError("the last pulse is not the charge of the first")
+    out = {"peak_drop_pct": peak_drop_pct(sweep_q, sweep_p),
+           "recovery_err_pct": 100.0 * abs(peaks[-1] - peaks[0]) / peaks[0]}
+    for qq, pp in zip(sweep_q, sweep_p):
+        out[f"peak_{qq:.0f}fc_mv"] = 1e3 * pp
+    return out
+
+
+def post_supply(d):
+    """RV5: in-band disturbance of a 20 mV supply step as input charge. The
+    gain comes from the 5 fC pulse of the same run; the disturbance is the
+    largest |out - out before the edge| within 1 us of each vdd edge."""
+    w = read_wrdata(os.path.join(d, "supply.dat"))
+    (te, step), = injection_edges(w["time"], w["v(src)"])
+    q = charge_of_step(step)
+    _, peak, _ = negative_pulse(w["time"], w["v(out)"], te, window=1e-6)
+    mv_per_fc = 1e3 * peak / (1e15 * q)
+    t, vdd, out = w["time"], w["v(vdd)"], w["v(out)"]
+    vedges = injection_edges(t, vdd, min_step=5e-3)
+    if len(vedges) != 2 or not (vedges[0][1] > 0 > vedges[1][1]):
+        raise MeasureError(f"vdd has {len(vedges)} edges, not a step up and back")
+    worst = 0.0
+    for tv, _ in vedges:
+        before = baseline_at(t, out, tv)
+        sel = (t >= tv) & (t <= tv + 1e-6)
+        if sel.sum() < 10 or t[-1] < tv + 1e-6:
+            raise MeasureError("the record ends within 1 us of a supply edge")
+        worst = max(worst, float(np.max(np.abs(out[sel] - before))))
+    return {"supply_fc": 1e3 * worst / mv_per_fc, "supply_mv": 1e3 * worst, "gain_mv_fc": mv_per_fc}
+
+
+POSTS = {"overload": post_overload, "supply": post_supply, "pulse": post_pulse, "noise": post_noise, "decay": post_decay,
          "linearity": post_linearity, "tail": post_tail, "swing": post_swing,
          "startup": post_startup, "shaper_q": post_shaper_q}
 
