@@ -310,3 +310,105 @@ def test_open_loop_needs_one_input_device():
         loop.open_loop_netlist(NET, "buffer")
     with pytest.raises(m.MeasureError, match="instances"):
         loop.open_loop_netlist(NET.replace("XM1   fold shin", "XM9   fold shin"), "shaper")
+
+
+# ------------------------------------------------------------ overload (RV1)
+def test_peak_drop_of_a_growing_sweep_is_zero():
+    assert m.peak_drop_pct([5, 10, 20, 200], [0.04, 0.08, 0.16, 0.16]) == 0.0
+
+
+def test_peak_drop_of_a_fold_back():
+    # 200 fC reading as 20 fC: the peak falls from 0.36 to 0.16 V, 55.6 %
+    drop = m.peak_drop_pct([20, 100, 200], [0.16, 0.36, 0.16])
+    assert drop == pytest.approx(100 * 0.20 / 0.36, rel=1e-9)
+
+
+def test_peak_drop_needs_growing_charges_with_pulses():
+    with pytest.raises(m.MeasureError):
+        m.peak_drop_pct([5], [0.04])
+    with pytest.raises(m.MeasureError):
+        m.peak_drop_pct([10, 5], [0.08, 0.04])
+    with pytest.raises(m.MeasureError):
+        m.peak_drop_pct([5, 10], [0.04, 0.0])
+
+
+def shaped(t, t_edge, peak, tau=25e-9):
+    x = np.clip((t - t_edge) / tau, 0, None)
+    return peak * (x / 4) ** 4 * np.exp(4 - x)
+
+
+def test_post_overload_on_a_clipped_sweep(tmp_path):
+    # eight charges 10 us apart, each peak the smaller of 8 mV/fC x Q and
+    # 0.37 V, then 5 fC again 5 us after the last, 1 % low
+    charges = [5, 10, 20, 40, 60, 100, 150, 200]
+    edges = [2e-6 + 10e-6 * i for i in range(len(charges))] + [77e-6]
+    peaks = [min(8e-3 * q, 0.37) for q in charges] + [0.99 * 8e-3 * 5]
+    t = np.arange(0, 82e-6, 1e-9)
+    out = 0.55 - sum(shaped(t, te, p) for te, p in zip(edges, peaks))
+    steps = [q / 50.0 for q in charges] + [0.1]        # V of the 50 ohm source per charge
+    src = -sum(np.where(t >= te, s, 0.0) for te, s in zip(edges, steps))
+    np.savetxt(tmp_path / "overload.dat", np.column_stack([t, src, out]),
+               header="time v(src) v(out)", comments="")
+    got = m.post_overload(str(tmp_path))
+    assert got["peak_drop_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert got["recovery_err_pct"] == pytest.approx(1.0, abs=0.01)
+    assert got["peak_200fc_mv"] == pytest.approx(370.0, rel=1e-3)
+    assert got["peak_20fc_mv"] == pytest.approx(160.0, rel=1e-3)
+
+
+# ------------------------------------------------------------ supply (RV5)
+def test_post_supply_gives_the_disturbance_as_charge(tmp_path):
+    # 5 fC at 8 mV/fC; the vdd edges at 6 and 16 us knock out by -2 and +4 mV
+    t = np.arange(0, 26e-6, 1e-9)
+    src = np.where(t >= 2e-6, -0.1, 0.0)
+    vdd = 1.2 + np.where((t >= 6e-6) & (t < 16e-6), 0.02, 0.0)
+    out = 0.5 - shaped(t, 2e-6, 0.040) - shaped(t, 6e-6, 0.002) + shaped(t, 16e-6, 0.004)
+    np.savetxt(tmp_path / "supply.dat", np.column_stack([t, src, vdd, out]),
+               header="time v(src) v(vdd) v(out)", comments="")
+    got = m.post_supply(str(tmp_path))
+    assert got["gain_mv_fc"] == pytest.approx(8.0, rel=1e-3)
+    assert got["supply_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert got["supply_fc"] == pytest.approx(0.5, rel=2e-3)
+
+
+# ------------------------------------------------------------ margins (RV2, RV3)
+import margins  # noqa: E402
+
+LEAVES_NET = """* three leaves
+.subckt preamp in pre ib vdd vss
+XRfp  pb pbf vss rppd w=0.5u l=196.5u
+XMsp1 pb pb pbf vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up diode
+XM1   fold in vss vss sg13_lv_nmos w=160u l=0.4u ng=80
++ m=1
+XCg   vss nx vss vss sg13_lv_nmos w=10u l=10u ng=1 ; MOS capacitor
+.ends preamp
+.subckt fbcore in pre shin vg va vss
+XM2 in vg pre pre sg13_lv_pmos w=2u l=4u ng=1
+.ends fbcore
+.subckt buffer sho out ib vdd vss
+XMSF vdd sho out vss sg13_lv_nmos w=60u l=1u ng=6
+.ends buffer
+"""
+TOP_NET = """.subckt digqpre in out iref vdd vss
+Xpre in pre ib_pre vdd vss preamp ; preamp
+Xfbc in pre shin vg va vss fbcore
+Xbuf sho out ib_buf vdd vss buffer
+.ends digqpre
+"""
+
+
+def test_margins_lists_devices_and_reasons():
+    devs = {d["path"]: d for d in margins.listed_devices(LEAVES_NET, TOP_NET)}
+    assert set(devs) == {"xdut.xpre.xmsp1", "xdut.xpre.xm1", "xdut.xpre.xcg",
+                         "xdut.xfbc.xm2", "xdut.xbuf.xmsf"}
+    assert devs["xdut.xpre.xm1"]["why"] == ""
+    assert devs["xdut.xpre.xm1"]["probe"] == "@n.xdut.xpre.xm1.nsg13_lv_nmos"
+    assert devs["xdut.xbuf.xmsf"]["why"] == ""
+    assert "start-up" in devs["xdut.xpre.xmsp1"]["why"]
+    assert "capacitor" in devs["xdut.xpre.xcg"]["why"]
+    assert "fbcore" in devs["xdut.xfbc.xm2"]["why"]
+
+
+def test_margins_needs_every_placed_leaf():
+    with pytest.raises(m.MeasureError, match="lacks"):
+        margins.listed_devices(LEAVES_NET, TOP_NET.replace(".ends", "Xsh shin sho ib vdd vss shaper\n.ends"))
