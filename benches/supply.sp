@@ -1,8 +1,9 @@
 digqpre supply: a 20 mV step of vdd, up and back, 10 ns edges (RV5)
 * The design review of release 0.1, RV5. A 5 fC pulse at 2 us gives the gain
 * of this run; vdd steps +20 mV at 6 us and back at 16 us. Figures (post:
-* benches/measure.py supply): supply_dc_vv, the DC shift of out over the
-* shift of vdd, from two operating points at vdd -+ 20 mV; supply_fc, the
+* benches/measure.py supply): supply_dc_vv, the size of the DC shift of out
+* over the shift of vdd, from two operating points at vdd -+ 20 mV (its sign
+* in supply_dc_signed_vv); supply_fc, the
 * largest in-band disturbance of out within 1 us of either edge, against
 * out just before it, as input charge (fC) through the gain of the pulse.
 .include spice/digqpre.spice
@@ -30,6 +31,8 @@ set outlo = $&v(out)
 alter vdd dc = $vhi
 op
 let x = (v(out) - $outlo)/0.04
+echo "supply_dc_signed_vv = $&x"
+let x = abs(x)
 echo "supply_dc_vv = $&x"
 alter vdd dc = $vnom
 save v(src) v(vdd) v(out)
