@@ -1,7 +1,9 @@
 digqpre pulse: 5 fC into 1 pF, no leakage; output peak, gain and peaking time
 * The whole channel from its top. Figures (post: benches/measure.py pulse):
 * peak_mv, gain_mv_fc, tpeak_ns; the operating point of every stage is printed
-* first (op_*), for the level table and DR1/DR3 of the design review.
+* first (op_*), for the level table and DR3 of the design review (nets only,
+* so that the bench runs on the extracted core too; the I2' sink and M2' of
+* DR1 are judged by the margins bench).
 .include spice/digqpre.spice
 Xdut in out iref vdd 0 digqpre
 Vdd vdd 0 {vdd}
@@ -37,15 +39,6 @@ let x = v(out)
 echo "op_out_v = $&x"
 echo "va_in_mv = $&va_in_mv"
 echo "shin_in_mv = $&shin_in_mv"
-* DR1: the I2' sink in fbbias (XMsk1) stays saturated; M2' (n units) carries I2'
-let i2p = @n.xdut.xfbc.xm2p.nsg13_lv_pmos[ids]
-let isk = @n.xdut.xfbb.xmsk1.nsg13_lv_nmos[ids]
-let x = 1e9*i2p
-echo "op_i2p_na = $&x"
-let x = i2p/isk
-echo "op_m2p_ratio = $&x"
-let x = 1000*(v(xdut.vg) - @n.xdut.xfbb.xmsk1.nsg13_lv_nmos[vdss])
-echo "op_sink_margin_mv = $&x"
 * room above sha at rest (level table: sha <= vdd - 0.30 V, with 50 mV margin)
 let x = 1000*(v(vdd) - v(xdut.xsh.sha))
 echo "sha_top_mv = $&x"
