@@ -1,64 +1,100 @@
 * preamp -- charge-sensitive preamplifier core of digqpre (IHP SG13G2, lv devices)
-* NMOS-input folded cascode. M1 (contract size, 0.85 mA) drives the fold node, held at
-* vdd - 5uA*Rx = vdd - 0.19 V by the PMOS cascode Mc (gate from a Mc/22 replica diode under Rx);
-* M4 (rppd-degenerated PMOS mirror, 0.96 mA) feeds the fold node; Mc (0.11 mA) carries the
-* difference to pre; an NMOS sink Mns with a REGULATED cascode Mnc takes it: Ma (5 uA) holds
-* ns at V_GS(Ma) (0.11 V ff_hot, 0.20 V tt, 0.29 V ss_cold: tracks V(in)), so the sink keeps
-* its output resistance with pre down to 0.21 V (ff_hot rest). Cf = 100 fF MIM from in to pre.
-* All currents come from the 10 uA at ib (no ideal source); gate filters (rppd + MIM, ~1 us)
-* keep the bias-branch noise out of the signal.
+* NMOS-input folded cascode, release 0.2 cut (issue 6: the review of release 0.1, RV2, RV3, RV5).
+* M1 (the contract's 2u x 0.4u finger, 80 of them at 10.6 uA) drives the fold node, which the
+* PMOS cascode Mc holds at vdd - 0.25 V (+-20 mV, the contract) through a replica diode Mcr
+* under a divider law (branch C); M4 (rppd-degenerated PMOS mirror of the 10 uA at ib) feeds
+* the fold; Mc carries the 0.11 mA difference to pre; a single degenerated NMOS Mns takes it.
+* Cf = 100 fF MIM from in to pre. All currents come from the 10 uA at ib (no ideal source);
+* gate filters (rppd + MIM) keep the bias-branch noise out of the band.
+* Figures: schematic, channel runs of this cut (signoff sim BENCH --corner C, and op/transient
+* scratch decks of the same cells) with the shaper's input finger set to the contract in a
+* scratch commit; listed tt / ss_cold / ss_hot / ff_cold / ff_hot.
 * Ports:
-*   in   charge input (virtual ground). DC = V_GS(M1): 0.314 V tt, 0.415 V ss_cold, 0.218 V ff_hot
+*   in   charge input (virtual ground). DC = V_GS(M1): 0.380 / 0.468 / 0.408 / 0.359 / 0.296 V
 *   pre  output. Rests at V(in) (DC path through fbcore.M2); RISES by ~Q/Cf for collected
-*        electrons; + ~0.1 V with 50 nA leakage. Must stay <= vdd - 0.30 V.
-*   ib   bias input: the bias block SINKS 10 uA out of this pin (node 0.55 V tt, 0.35 V ss_cold)
+*        electrons; 20 fC on 50 nA: max pre 0.641 / 0.698 / 0.675 / 0.611 / 0.583 V (tail bench)
+*   ib   bias input: the bias block SINKS 10 uA out of this pin, the gate and drain of the
+*        diode Mb: vdd - V_R - V_SG(Mb) = 0.724 / 0.526 / 0.585 / 0.867 / 0.931 V
 *   vdd  supply 1.08..1.32 V;  vss  ground
-* Supply current ~0.98 mA at tt (M4 0.96 mA + 10 + 5 + 5 + 5 uA bias branches); budget 1.0 mA (+0.2).
-* Channel (schematic, signoff run of release 0.1): loop gain t0 61.5 dB ff_hot, 66.7 dB tt at 1 pF
-* (loop_preamp, Tian), phase margin 93..96 deg; preamp share of ENC 77 e- at tt (noise bench; in a
-* helper run: M1 43, M4 31, Mns 29, Rfp 22, Mc 21, R4 19, Rfn 17).
+* Supply current 0.98 mA at tt (M4 0.96 mA + 10 + 5 + 5 uA + 3.7 uA in Ry); whole
+* channel 1.70 mW at tt (idle bench).
+* Levels (margins bench, V_DS - V_DSsat least over rest and 20 fC at 0 and 50 nA): every
+* device of this leaf >= 21 mV at every corner; the tight ones are M4 at ss_hot (23 mV in
+* the pulse edge, 50 mV at rest) and Mc at ss_hot (21 mV at the 20 fC / 50 nA peak of pre).
+* Loop (loop_preamp, Tian, 1 pF): low-frequency loop gain 51.1 / - / 49.6 / 52.7 / 48.0 dB,
+* phase margin 94 to 97 deg at 0.5 and 1 pF. The architecture's 60 dB is not reached: under
+* the 20 mV margin rule pre (0.296 V at ff_hot) has room for one saturated NMOS only, and a
+* lone sink at 0.11 mA gives ~40 kOhm (PSP lv NMOS: gm/gds 20..35 at any L); the charge into
+* an ideal virtual ground at shin is 0.986..0.992 k Q with INL <= 0.27 % at 0 and 50 nA at
+* every corner (scratch deck, shaper replaced by a 0 V source at va).
+* Noise (noise bench, ENC shares at tt / ff_hot, e-): M1 54 / 64, M4 42 / 55, Rfp 33 / 41,
+* R4 28 / 34, Rsn 15 / 19, Mc 14 / 17; preamp 85 / 105 of the channel's 158 / 180.
 .subckt preamp in pre ib vdd vss
-* --- input branch: takes the 10 uA; diode of the M4 mirror at M4's V_SD ---
-XRb   vdd sb vss rppd w=1u l=15.3u               ; 4 kohm, 40 mV: 94 x R4, the mirror ratio is set by resistors
-XMb   qb pb sb vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one M4 finger at 10 uA: diode of the x94 mirror
-XMbc  pb ib qb vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; self-biased cascode (gate at ib): Mb at V_SD ~0.15 V like M4, no start-up loop
-XRs   pb ib vss rppd w=1u l=44.7u                ; 11.6 kohm: V_SD(Mb) = V_SG(Mb) + 116 mV - V_SG(Mbc) ~ V_SD(M4)
-XRfp  pb pbf vss rppd w=0.5u l=196.5u            ; 100 kohm: low-pass (1.2 us with Cpb): the x94 mirror noise must not reach M4; R kept low for start-up
-XMsp1 pb pb pbf vss sg13_lv_nmos w=1u l=1u ng=1  ; start-up speed-up diode across Rfp (off at small signal)
-XMsp2 pbf pbf pb vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, other direction
-XCpb  vdd pbf cap_cmim w=89u l=89u               ; 12 pF (+ M4 gate) to vdd: Rfp's noise at M4's gate falls as 1/(C sqrt(R)) (37 -> 22 e-)
+* --- input branch: a plain PMOS diode takes the 10 uA from ib ---
+* Mb = 2 fingers of M4's 8u x 0.5u finger at 5 uA each; with the same 42 mV degeneration a
+* plain diode mirrors to M4 within -2.5..-4.5 % over the five corners (block deck), steadier
+* than a cascoded diode, which needs V_SG(Mb) >= V_SD(M4) + 2 V_DSsat and failed at ss_hot
+* and ff_hot (Mb 8..11 mV); the offset is taken by M4's finger count (198, not 192) and is the
+* same in fbbias's replica
+XRb   vdd sb vss rppd w=1u l=15.98u              ; 4.2 kohm: 42 mV at 10 uA, = 99 x R4
+XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; diode of the x99 mirror (8u fingers: wider ones leave the model's smooth range)
+* M4's gate filter: 100 kOhm + 12 pF to vdd (1.2 us); 24 pF halved Rfp's share (33 -> 19 e-)
+* but start-up took 26 us at ss_hot (limit 20)
+XRfp  ib pbf vss rppd w=0.5u l=196.5u            ; 100 kohm
+XMsp1 ib ib pbf vss sg13_lv_nmos w=1u l=1u ng=1  ; start-up speed-up diode across Rfp (off at small signal)
+XMsp2 pbf pbf ib vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, other direction
+XCpb  vdd pbf cap_cmim w=89u l=89u               ; 12 pF to vdd: M4's V_SG holds on a supply step
 * --- fold current source: 0.96 mA = M1 0.85 mA + cascode 0.11 mA ---
-XR4   vdd s4 vss rppd w=1u l=15.3u m=94          ; 43 ohm, 40 mV degeneration: what the 0.2 V fold headroom allows
-XM4   fold pbf s4 vdd sg13_lv_pmos w=752u l=0.5u ng=94 ; 94 fingers of Mb, moderate inversion at V_SD 0.15 V
+* 8u x 0.5u fingers at 5 uA (half the release 0.1 density): V_DSsat 0.155 V at 85 C against
+* 0.175 V, which the 0.25 V fold drop needs: V_SD(M4) = 0.214 / 0.198 / 0.205 / 0.223 / 0.229 V,
+* margin 80 / 88 / 50 / 112 / 75 mV at rest; the pulse edge takes ~25 mV more (M1 cut off by
+* the charge on in, Mc's current up to 0.18 mA lifts the fold)
+XR4   vdd s4 vss rppd w=1u l=15.98u m=99         ; 42 ohm, 42 mV degeneration: the most the fold drop leaves M4 at ss_hot
+XM4   fold pbf s4 vdd sg13_lv_pmos w=1584u l=0.5u ng=198 ; 198 fingers: M4 0.960 / 0.944 / 0.959 / 0.959 / 0.973 mA
 * --- input device (contract) ---
-XM1   fold in vss vss sg13_lv_nmos w=400u l=0.3u ng=80 ; contract: 80 x 5u fingers at 10.6 uA, gm 17 mS, drain at vdd-0.19 V
+XM1   fold in vss vss sg13_lv_nmos w=160u l=0.4u ng=80 ; contract: 80 x 2u x 0.4u fingers, 10.6 uA each (848 uA at tt, 834..859 over corners), drain at the fold
 * --- output cascode and sink ---
-XMc   pre vcp fold vdd sg13_lv_pmos w=352u l=0.5u ng=44 ; 0.11 mA near weak inversion: gm 2.2 mS against fold gds, V_SDsat 0.12 V
-XMnc  pre vcn ns vss sg13_lv_nmos w=176u l=0.5u ng=22 ; sink cascode, gate regulated by Ma (holds ns): gm/gds x A(Ma) ~20 even at V_DS 0.10 V (ff_hot rest)
-XMa   vcn ns vss vss sg13_lv_nmos w=40u l=1u ng=8 ; regulating amp (gain ~25): ns = V_GS(Ma) at 5 uA, ~0.1 V under V(in) = V_GS(M1) at every corner
-XRal  vdd sal vss rppd w=1u l=30.6u              ; 8 kohm, 40 mV: as Rb at half current
-XMal  vcn pbf sal vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; Mb/2 on the quiet M4 gate: 5 uA load of Ma
-XMns  ns nbf vss vss sg13_lv_nmos w=220u l=1u ng=44 ; 22 x Mnd = 0.11 mA sink, long L; V_DS = V_GS(Ma) 0.11..0.29 V
+* Mc: 0.11 mA near weak inversion (8u fingers, 3.2 um/uA): V_DSsat 0.142 V at 85 C; at ss_hot
+* its room is fold - max(pre) = 0.830 - 0.675 V; the current of 0.11 mA sets the preamp's
+* rise (10.0 ns 10-90 % at ss_hot, 5 fC) and the fold's lift in the pulse edge: 30 uA gave
+* 16 ns and M4 4 mV from triode (scratch run)
+XMc   pre vcp fold vdd sg13_lv_pmos w=352u l=0.5u ng=44
+* Mns: one degenerated NMOS (no cascode: two saturated NMOS need 0.35 V at ff_hot, where pre
+* rests at 0.296 V); 22 x Mnd at 5 uA, L = 2u, weak inversion; Rsn drops 0.11 V, so
+* V_DS(Mns) = 0.269 / 0.349 / 0.286 / 0.258 / 0.191 V, margin 37 mV at ff_hot; the degeneration
+* also cuts the sink's noise share (29 e- in release 0.1 to Mns 9 + Rsn 15 e- at tt)
+XMns  pre nbf sn vss sg13_lv_nmos w=220u l=2u ng=44
+XRsn  sn vss vss rppd w=1u l=84.9u m=22          ; 22 x 22 kohm = 1 kohm: 0.11 V at 0.11 mA, = Rnd/22
 * --- Cf ---
 XCf   in pre cap_cmim w=8.1u l=8.1u              ; Cf = 99.7 fF: THE MIM unit (polezero's C1 = 16 copies)
-* --- branch B: 5 uA copy -> NMOS reference nb and the replica cascode gate vcr ---
-XRb2  vdd sb2 vss rppd w=1u l=30.6u              ; 2 x Rb (half current, same 40 mV)
-XMb2  qb2 pb sb2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; Mb/2: 5 uA copy
-XMbc2 vcr ib qb2 vdd sg13_lv_pmos w=5u l=0.3u ng=1 ; Mbc/2: same V_SD as Mb, exact copy
-XRc   vcr nb vss rppd w=1u l=154.6u              ; 40 kohm x 5 uA: vcr = nb + 0.20 V, gate of Mnxc (Mnx at V_DS ~0.18 V)
-XMnd  nb nb vss vss sg13_lv_nmos w=10u l=1u ng=2 ; NMOS reference diode, 5 uA
+* --- branch B: 5 uA copy -> the NMOS reference nb of the sink ---
+XRb2  vdd sb2 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA
+XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
+XMnd  nb nb snd vss sg13_lv_nmos w=10u l=2u ng=2 ; NMOS reference diode, 5 uA, the unit of Mns (22x)
+XRnd  snd vss vss rppd w=1u l=84.9u              ; 22 kohm: 0.11 V, as Rsn per unit
 XRfn  nb nbf vss rppd w=0.5u l=98u               ; 50 kohm: low-pass (0.8 us with Cnb), the x22 mirror noise must not reach pre
 XMsn1 nb nb nbf vss sg13_lv_nmos w=1u l=1u ng=1  ; start-up speed-up diode across Rfn
 XMsn2 nbf nbf nb vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, other direction
-XCnb  nbf vss cap_cmim w=103u l=103u             ; 16 pF: Mns (2.3 mS straight into pre) needs the quietest gate (Rfn 28 -> 17 e-)
-XCcn  vcr vss cap_cmim w=26u l=26u               ; 1 pF: quiet gate for Mnxc (vcp0 branch)
-* --- branch C: 5 uA: vcp = vdd - 5uA*Rx - V_SG(Mcr) -> fold = vdd - 5uA*Rx ---
-XRx   vdd sx vss rppd w=1u l=154.6u              ; 40 kohm x 5 uA = 0.19..0.20 V: fold level below vdd (tracks vdd)
+XCnb  nbf vss cap_cmim w=103u l=103u             ; 16 pF: Mns (0.7 mS with its degeneration, straight into pre) needs a quiet gate
+* --- branch C: 5 uA through Mcr: vcp = vdd - drop - V_SG(Mcr) -> fold = vdd - drop ---
+* drop = (Rx I + vdd Rx/Ry)/(1 + Rx/Ry) = 0.9 x 5uA x Rx + 0.1 x vdd: the vdd part is a ratio of
+* rppd, so the rppd corner moves only the first part, against the move of the vdd part at
+* the ss (wcs, 1.08 V) and ff (bcs, 1.32 V) corners; fold = vdd - 0.255 / 0.242 / 0.250 / 0.259 / 0.267 V (pure 5uA x Rx
+* would give -10 % / +10 % at wcs / bcs, leaving Mc no room at ss_hot)
+XRx   vdd sx vss rppd w=1u l=110.3u              ; 28.6 kohm
+XRy   sx vss vss rppd w=0.5u l=505.5u            ; 260 kohm: ~3.3 uA, Rx/Ry = 0.11
 XMcr  vcp0 vcp0 sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mc/22 diode at Mc's current density
-XRfc  vcp0 vcp vss rppd w=0.5u l=393.5u          ; 200 kohm: low-pass on Mc's gate (1.5 us with Ccp, kept short for start-up)
+XRfc  vcp0 vcp vss rppd w=0.5u l=393.5u          ; 200 kohm: low-pass on Mc's gate (1.5 us)
 XMsc1 vcp0 vcp0 vcp vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode across Rfc
 XMsc2 vcp vcp vcp0 vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, other direction
-XCcp  vcp vss cap_cmim w=71u l=71u               ; 7.6 pF: holds Mc's gate against its 1.5 pF Cgs (gm_c, INL) and filters Rfc; to vss so Mc is on at power-up
-XMnxc vcp0 vcr nx vss sg13_lv_nmos w=8u l=0.5u ng=1 ; cascode of the 5 uA vcp0 sink
-XMnx  nx nbf vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 5 uA sink (= Mnd) of the vcp0 branch
+* Mc's gate capacitor split 2/3 to vss, 1/3 to vdd (RV5): on a supply step the fold then moves
+* ~45 % of it at once, where the in-band charge from M1's drain (Cgd, DIBL) and from M4's
+* output conductance cancel; the rest follows in ~1.5 us. In-band disturbance of a 20 mV step
+* from these blocks alone (shaper and buffer on a quiet supply, scratch deck): 0.13 fC at tt
+* (0.10..0.19 fC over the corners) against 2.05 fC all to vdd and 0.93 fC all to vss. vcp also
+* starts up through Rfc and the speed-up diodes (start-up <= 17.9 us, startup bench)
+XCcp  vcp vss cap_cmim w=58.1u l=58.1u           ; 5.1 pF to vss
+XCcq  vdd vcp cap_cmim w=40.8u l=40.8u           ; 2.5 pF to vdd
+XMnx  vcp0 nbf snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink (= Mnd) of the vcp0 branch
+XRnx  snx vss vss rppd w=1u l=84.9u              ; 22 kohm, as Rnd
 .ends preamp

@@ -122,3 +122,57 @@ ff_hot and 1.21 % at ff_cold (limit 1 %), start-up 47.7 us at tt (limit
     0.435 V in a 0.43 V window. Fix: the shaper's gain 7 % lower (~3 e- of
     ENC). The window is still only ~10 mV wider than the swing (row
     sha_room_rest, pending).
+
+## Release 0.2
+
+### preamp, fbcore, fbbias, bias (issue 6: the review of release 0.1, RV1, RV2, RV3, RV5)
+
+Figures from schematic channel runs of the issue-6 cut (`signoff sim` and scratch decks of
+the same cells), with the shaper's input finger set to the contract in a scratch copy;
+listed tt / ss_cold / ss_hot / ff_cold / ff_hot where five are given.
+
+30. **The M2' diodes out of saturation at ff_hot (RV2).** The 8u x 0.3u unit's V_SG at
+    2.6 nA is 23 mV at ff_hot, and in (0.22 V) left no room to raise it. Fix: the contract's
+    M1 finger (2u x 0.4u, in +75 mV) and a 2u x 4u unit: V_SD(M2') 9.3 / 17.3 / 7.4 / 12.6 /
+    4.28 UT, vg >= 0.106 V, rf_spread 1.72 (was 1.90).
+31. **Fold-back above full scale (RV1).** Cause: the old unit's strong-inversion current
+    (~0.2 mA each at V_SG 0.84 V) let M3 sink more than the output branch and pull pre under
+    in. Fix: the same 2u x 4u unit (4..7 uA each): pre never falls under in, the peak never
+    falls with charge, recovery 0.011..0.023 % (overload bench). M2 and M3 still reach strong
+    inversion above ~60 fC (V_SG up to 0.99 V at ff_cold); no clamp was added.
+32. **PMOS fingers wider than ~12 um leave the model's smooth range.** At one V_SG a 16u
+    finger carries 8 % less per um than an 8u one, an 18.8u finger 30 % less (block deck):
+    the replica's M4r copied 10.0 uA instead of 11.75. Fix: 8u fingers in every matched PMOS.
+33. **A cascoded mirror diode for M4 cannot hold 20 mV at ss_hot and ff_hot.** Mb and its
+    cascode need V_SG(Mb) >= V_SD(M4) + both V_DSsat + 40 mV; Mb sat at -9 mV (ss_hot), the
+    cascode at -36 mV (ff_hot). Fix: a plain diode; with the 42 mV degeneration it mirrors
+    within -2.5..-4.5 % at every corner (block deck), taken by M4's finger count (198).
+34. **The bias block's self-biased cascode fails at ff_hot; no cascode errs by 4..10 %.**
+    Fix: the plain cascode mirror (two stacked diodes), possible once the receivers' plain
+    diodes lift ib to >= 0.526 V: outputs within 0.3 %, least margin 58 mV.
+35. **A fold level of 5 uA x R follows the rppd corner (+-10 %).** At ss_hot (wcs) Mc had
+    no room at the 20 fC / 50 nA peak of pre, at ff_hot (bcs) M4 none. Fix: a divider law,
+    drop = 0.9 x 5 uA x Rx + 0.1 x vdd: fold = vdd - 0.255 / 0.242 / 0.250 / 0.259 / 0.267 V.
+36. **Two stacked saturated NMOS do not fit under pre at ff_hot.** pre rests at 0.296 V; a
+    cascoded (or regulated) sink needs ~0.35 V for 20 mV each. Fix: one degenerated NMOS
+    (37 mV at ff_hot), which also lowers the sink's noise. Left open: the preamp's loop gain is
+    48.0..52.7 dB against the architecture's 60 dB (loop_preamp); the charge into an ideal
+    virtual ground at shin is still 0.986..0.992 k Q with INL <= 0.27 % (scratch deck).
+37. **An output branch of 30 uA for a higher sink impedance** raised the loop gain by 6 dB
+    but slowed pre's rise to 16 ns at ss_hot and lifted the fold 47 mV in a 20 fC edge (M4
+    4 mV from triode). Reverted to 0.11 mA.
+38. **Weak-inversion NMOS mirrors far from their diode's V_DS err by 15..27 %** (DIBL): the
+    replica's sink and its vcp branch fed from the I2' reference put va 5 mV under in. Fix:
+    a degenerated 5 uA reference for them, as in the preamp; va - in now -1.7..+0.9 mV.
+39. **Mc's gate capacitor returned to vdd (RV5, as first proposed) doubled the in-band
+    supply charge** of these blocks (2.05 fC per 20 mV at tt, shaper and buffer on a quiet
+    supply) against 0.93 fC to vss: the fold then steps with vdd, and M1's Cgd and DIBL put
+    charge on in. Fix: 1/3 of it to vdd, 2/3 to vss, so that the fold's fast step cancels M4's
+    output-conductance step: 0.10..0.19 fC over the corners.
+40. **A 24 pF M4 gate filter** (Rfp's share 33 -> 19 e-) slowed start-up to 26 us at ss_hot
+    (limit 20). Reverted to 12 pF.
+41. **The I2' sink keeps only 9 mV (ff_cold) and 16 mV (tt) of the 20 mV margin.** Open. Its
+    V_DS is vg = in - V_SG(M2'); V_SG(M2') at 2.6 nA falls ~0.12 V from ff_cold to ff_hot, so
+    the 4 UT bound at ff_hot and the sink's margin at ff_cold leave a window of a few mV; a
+    sink unit deeper in weak inversion would lower its V_DSsat but takes its reference diode
+    out of saturation at ff_hot.
