@@ -1,11 +1,14 @@
 # digqpre: make sim (the main job), make test (what CI runs), make BENCH
-# (one bench at one corner: make tail CORNER=ss_cold).
+# (one bench at one corner: make tail CORNER=ss_cold); the drawn core:
+# make gds, make lvs-klayout, make layout-png.
 CONFIG  := signoff/digqpre.toml
+CORE    := signoff/fbcore.toml
 CORNER  ?= tt
 SIM     := signoff sim $(CONFIG)
 BENCHES := pulse noise decay tail idle swing startup shaper_q loop_shaper loop_replica
 
-.PHONY: sim test pytest signoff $(BENCHES) linearity loop_preamp dr3 plots
+.PHONY: sim test pytest signoff signoff-core $(BENCHES) linearity loop_preamp dr3 plots \
+	gds lvs-klayout layout-png
 
 # the channel at tt with a 5 fC pulse: gain and peaking time, ENC, power
 sim:
@@ -13,8 +16,9 @@ sim:
 	$(SIM) noise --corner tt
 	$(SIM) idle --corner tt
 
-# what CI runs: the measurements' tests, then sign-off, whole
-test: pytest signoff
+# what CI runs: the measurements' tests, the drawn core (its GDS, the kit's
+# KLayout LVS deck, its own sign-off), then the channel's sign-off, whole
+test: pytest lvs-klayout signoff-core signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -22,6 +26,9 @@ pytest:
 signoff:
 	@echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
 	signoff run $(CONFIG)
+
+signoff-core: gds
+	signoff run $(CORE)
 
 $(BENCHES):
 	$(SIM) $@ --corner $(CORNER)
@@ -42,3 +49,32 @@ dr3:
 # the PNG plots in docs/ (needs matplotlib), from the last signoff run
 plots:
 	python3 scripts/plots.py
+
+# ---- the drawn core, fbcore (the architecture, Layout (release 0.2)) -------
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+KLAYOUT    := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -n sg13g2
+PYTHON_EXE ?= python3
+
+# the GDS, from the script on the kit's PCells (always remade: it takes seconds)
+gds:
+	$(KLAYOUT) -r layout/fbcore.py -rd out=build/gds/fbcore.gds
+
+# the kit's KLayout LVS deck on the same GDS, flat (one thread), against the
+# netlist that scripts/spice2cdl.py writes from spice/fbcore.spice. The deck
+# exits 0 on a mismatch too: the target fails unless its log says the
+# netlists match
+lvs-klayout: gds
+	mkdir -p build/lvs
+	python3 scripts/spice2cdl.py spice/fbcore.spice build/lvs/fbcore.cdl
+	rm -rf build/lvs/klayout
+	$(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/fbcore.gds \
+	    --netlist=build/lvs/fbcore.cdl --topcell=fbcore --run_dir=build/lvs/klayout --run_mode=flat
+	@grep -q "INFO : Congratulations! Netlists match." build/lvs/klayout/fbcore.log \
+	    && ! grep -q "ERROR : Netlists don't match" build/lvs/klayout/fbcore.log \
+	    || { echo "lvs-klayout: FAIL: the kit's KLayout LVS deck found no match (build/lvs/klayout/fbcore.log)"; exit 1; }
+	@echo "lvs-klayout: PASS: fbcore's layout matches spice/fbcore.spice in the kit's KLayout LVS deck"
+
+# the layout's PNG for the docs (generated; committed with its generator)
+layout-png: gds
+	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/fbcore.gds -rd out=docs/fbcore_layout.png \
+	    -rd rev=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)

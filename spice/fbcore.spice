@@ -27,10 +27,12 @@
 *         in the schematic; the architecture, Layout: fbcore gains this port for its taps)
 * Current: I2' = 0.233..0.276 uA (sunk at vg by fbbias) through M2'; M2 carries the leakage, M3 k x that.
 .subckt fbcore in pre shin vg va vss
-* --- M2 / M3 array: one n-well tied to pre; row of 17 units + 2 dummies ---
+* Layout: layout/fbcore.py (the architecture, Layout (release 0.2)); the dummies below are those it draws.
+* --- M2 / M3 array: one n-well tied to pre; row of 17 units, M2 in the middle, 8 M3 units on each side,
+* --- a dummy at each end ---
 XMD1  pre pre pre pre sg13_lv_pmos w=2u l=4u ng=1 ; dummy (off: gate at source), row end
-XM2   in  vg pre pre sg13_lv_pmos w=2u l=4u ng=1  ; M2 = 1 U: R_f = n*UT/I2'
-XM3a  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 1 of k=16 (separate instances: must mismatch M2 as drawn)
+XM2   in  vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M2 = 1 U: R_f = n*UT/I2'; the middle of the row (common centroid)
+XM3a  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 1 of k=16, units 1-8 left of M2 (separate instances: must mismatch M2 as drawn)
 XM3b  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 2
 XM3c  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 3
 XM3d  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 4
@@ -38,7 +40,7 @@ XM3e  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 5
 XM3f  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 6
 XM3g  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 7
 XM3h  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 8
-XM3i  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 9
+XM3i  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 9, units 9-16 right of M2
 XM3j  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 10
 XM3k  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 11
 XM3l  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 12
@@ -47,7 +49,7 @@ XM3n  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 14
 XM3o  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 15
 XM3p  shin vg pre pre sg13_lv_pmos w=2u l=4u ng=1 ; M3 unit 16
 XMD2  pre pre pre pre sg13_lv_pmos w=2u l=4u ng=1 ; dummy (off), row end
-* --- M2' array: own n-well tied to va ---
+* --- M2' array: own n-well tied to va; 5 rows of 20 units in a ring of dummies (7 x 22 places) ---
 XM2P  vg vg va va sg13_lv_pmos w=2u l=4u ng=1 m=100 ; M2' = n = 100 U diode at I2'/n = 2.3..2.8 nA each
-XMD3  va va va va sg13_lv_pmos w=2u l=4u ng=1 m=2 ; dummies (off) at both ends of the M2' array
+XMD3  va va va va sg13_lv_pmos w=2u l=4u ng=1 m=54 ; dummies (off: gate at source) in the ring around the M2' array
 .ends fbcore
