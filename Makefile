@@ -23,7 +23,7 @@ test: pytest lvs-klayout signoff-core signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: gds
 	@echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
 	signoff run $(CONFIG)
 
