@@ -1,15 +1,22 @@
-* buffer: output source follower of the digqpre channel (IHP SG13G2, schematic)
+* buffer: output source follower of the digqpre channel (IHP SG13G2, schematic, release 0.2)
 * Ports:
-*   sho  input, from the shaper's rppd/MIM lowpass (tau1); rests at 0.72 V (ss_cold),
-*        0.76 V (tt), 0.80 V (ff_cold) in the channel (signoff run of release 0.1);
-*        the pulse is negative-going, up to ~0.25 V deep
-*   out  output = sho - V_GS(MSF); drives the ADC sampling capacitor (1 pF, outside)
+*   sho  input, from the shaper's rppd/MIM lowpass (tau1); rests at sha's level, 0.660 / 0.651 / 0.644 /
+*        0.688 / 0.660 V at tt / ss_cold / ss_hot / ff_cold / ff_hot; the pulse is negative-going,
+*        ~0.17 V deep at 20 fC
+*   out  output = sho - V_GS(MSF): rests at 0.439 / 0.343 / 0.428 / 0.453 / 0.521 V; drives the ADC
+*        sampling capacitor (1 pF, outside); lowest out with 20 fC at 50 nA 0.267 / 0.175 / 0.265 /
+*        0.274 / 0.347 V (tail bench, row out_room_pulse >= 0.15 V)
 *   ib   bias input: the bias block SINKS 10 uA out of this pin (NMOS mirror drain);
-*        the pin sits at vdd - V_SG(MPD): 0.53 V ss_cold, 0.71 V tt, 0.91 V ff_hot
+*        the pin sits at vdd - V_SG(MPD): 0.53 V ss_cold, 0.71 V tt, 0.90 V ff_hot
 *   vdd  supply 1.08..1.32 V
 *   vss  ground, also the bulk of every NMOS (no isolated p-well for lv NMOS)
-* Current from vdd: 10 uA (ib) + 10 uA (MPM -> MND) + 20 uA (sink MNS) = 40 uA nominal
-* Devices: sg13_lv_nmos / sg13_lv_pmos, one rppd and one cap_cmim (noise filter). NMOS fingers are kept at 10 um, the
+* Figures: schematic, the channel with the preamp and fbbias at the contract of release 0.2 (the shaper
+* designer's scratch cut of those leaves), `signoff sim signoff/digqpre.toml BENCH --corner C -j 2`, and a
+* scratch op deck for levels and currents.
+* Current from vdd: 10 uA (ib) + 10 uA (MPM -> MND) + 20 uA (sink MNS) = 42 uA at tt (scratch op deck)
+* Noise: 39 / 34 / 44 / 33 / 44 e- of ENC at tt / ss_cold / ss_hot / ff_cold / ff_hot (noise bench); the
+* follower and its sink make ~gamma kT/C of the output node, broadband (above 10 MHz), not shaped.
+* Devices: sg13_lv_nmos / sg13_lv_pmos, one rppd and two cap_cmim. NMOS fingers are kept at 10 um, the
 * widest finger the model scaling is trusted with (strong narrow-width term in the
 * NMOS model: wider fingers would show a lower V_T that the fit does not back).
 .subckt buffer sho out ib vdd vss
@@ -18,9 +25,10 @@
 XMPD ib  ib  vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 * 1:1 PMOS mirror into the NMOS diode; same size and finger as MPD (matching)
 XMPM nd  ib  vdd vdd sg13_lv_pmos w=20u l=2u ng=4
-* NMOS diode, 10 uA: 4 fingers 10u/4u, the unit of the sink (1:2); L=4u for
-* output resistance of the sink (DIBL) and matching
-XMND nd  nd  vss vss sg13_lv_nmos w=40u l=4u ng=4
+* NMOS diode, 10 uA: 2 fingers 10u/4u, the unit of the sink (1:2); L=4u for output resistance of the sink
+* (DIBL) and matching. Two fingers rather than four (release 0.1): at 5 uA per finger V_GS rises above the
+* diode's V_DSsat, margin 19 mV -> 48 mV at ff_hot (margins bench)
+XMND nd  nd  vss vss sg13_lv_nmos w=20u l=4u ng=2
 * noise filter between the mirror and the sink gate: without it the noise of
 * MPD, MPM and MND (x2 by the mirror ratio) is ~45 % of the output noise power;
 * 200 kOhm (770 squares of 0.5u rppd) with 2 pF (36.5u x 36.5u MIM) puts the pole
@@ -28,13 +36,17 @@ XMND nd  nd  vss vss sg13_lv_nmos w=40u l=4u ng=4
 * filtered noise (sqrt(4kT/R)/(wC)) stays small; no DC drop (no gate current)
 XRF nd  ng  vss rppd w=0.5u l=385u
 XCF ng  vss cap_cmim w=36.5u l=36.5u
-* sink 20 uA = 2x MND (8 fingers of the same unit): weak inversion, V_DSsat ~0.10 V
-* at ss_cold (PSP vdss), so V_DS >= V_DSsat + 50 mV down to out ~0.155 V; 20 uA slews 1 pF at 20 mV/ns (the
-* 50 ns semi-Gaussian at 0.25 V needs ~9 mV/ns on its falling edge)
-XMNS out ng  vss vss sg13_lv_nmos w=80u l=4u ng=8
-* follower: wide and moderately long (6 fingers 10u/1u) so that it runs in weak
-* inversion at 20 uA (V_GS ~0.32 V at ss_cold with V_SB = 0.2 V) while its gate
-* area (60 um2) keeps the input capacitance ~0.09 pF; L=1u rather than longer:
-* longer L costs input capacitance faster than it lowers V_GS
-XMSF vdd sho out vss sg13_lv_nmos w=60u l=1u ng=6
+* sink 20 uA = 2x MND (4 fingers of the same unit): V_DS - V_DSsat 57 mV at the lowest out (ss_cold, 20 fC at
+* 50 nA). Source degeneration (3k, 60 mV) cut its noise by only 2 e- and left it 52 mV under V_DSsat at ss_cold.
+* 20 uA slews the 2.5 pF at out (XCO and the ADC's 1 pF) at 8 mV/ns; the 20 fC pulse falls at most 5.8 mV/ns
+* (swing bench, ff_cold)
+XMNS out ng  vss vss sg13_lv_nmos w=40u l=4u ng=4
+* follower: 16 fingers 10u/1u in weak inversion at 20 uA. 160u (release 0.1: 60u) lowers V_GS by ~26 mV, so
+* that out stays >= 0.15 V at ss_cold with sho's lower rest level of release 0.2 (60u: 0.144 V, 160u: 0.175 V).
+* Its larger gate (~0.2 pF on sho) is part of tau1's capacitance and of its NMOS-gate half.
+XMSF vdd sho out vss sg13_lv_nmos w=160u l=1u ng=16
+* 1.5 pF MIM at out: the follower's noise is ~gamma kT/C of out; with 2.5 pF instead of the ADC's 1 pF alone the
+* buffer's ENC share fell from 60 to 39 e- at tt; the output pole stays near 40 MHz, far above the shaper's band
+* (1 pF here instead of 1.5 pF: +0.3 % gain, +4 e- at ss_hot)
+XCO  out vss cap_cmim w=31.6u l=31.6u
 .ends buffer

@@ -1,120 +1,151 @@
-* shaper -- digqpre semi-Gaussian shaper (IHP SG13G2), second cut (schematic)
+* shaper -- digqpre semi-Gaussian shaper (IHP SG13G2), third cut (schematic, release 0.2)
 *
 * Ports (in this order):
-*   shin  input, virtual ground at the DC level of the preamp input `in`
-*         (= V_GS of the M1 finger at 10.625 uA/finger, drain at vdd-0.20 V:
-*         0.314 V tt, 0.415 V ss_cold, 0.218 V ff_hot; shin - in within +-1 mV at
-*         every corner). Receives k*i_in from polezero.C1 and fbcore.M3; signal current flows INTO shin.
-*   sho   output to the buffer: rests at sha's rest level, NEGATIVE-going pulse
-*         (8.47 mV/fC at out at tt, whole channel).
-*   ib    bias input: the bias block sinks 10 uA out of this pin (node at vdd - V_SG(XMpb)
-*         ~0.55 V at ss_cold, >= 0.3 V at every corner).
+*   shin  input, virtual ground at the DC level of the preamp input `in`. The input device is the
+*         contract's: 16 fingers of M1's 2u x 0.4u finger at 10.6 uA each, drain (fold) at vdd - 0.25 V,
+*         so shin = V_GS of that finger: 0.380 / 0.470 / 0.409 / 0.359 / 0.294 V at tt / ss_cold /
+*         ss_hot / ff_cold / ff_hot, within +0.9..-0.3 mV of an ideal contract finger (one 2u x 0.4u
+*         device at 10.6 uA with its drain at vdd - 0.25 V, scratch op deck). Receives k*i_in from
+*         polezero.C1 and fbcore.M3; signal current flows INTO shin.
+*   sho   output to the buffer: rests at sha's rest level, NEGATIVE-going pulse.
+*   ib    bias input: the bias block sinks 10 uA out of this pin (0.38 V at ss_cold, 0.58 V tt).
 *   vdd, vss  supplies.
-* Figures: the signoff run of release 0.1 (schematic), unless a line names another run.
-* Levels (channel, pulse/tail benches): sha = sho rest 0.723 ss_cold (limit vdd-0.35 = 0.73), 0.733 ss_hot,
-*   0.762 tt, 0.799 ff_cold, 0.793 ff_hot: sha = Vth(divider, 0.553*vdd) + shin - V_GS(XMr).
-*   sha falls ~2.2 x the sho peak plus k*Ileak*(R1+R2) with leakage (min 0.303 V at ss_cold, 20 fC, 50 nA).
-* Supply current 0.347 mA at tt (transient, whole channel, scratch/ish.sp): fold source 275 uA, lift
-*   divider + master + copy ~35 uA, bias branches incl. the 10 uA of ib.
-* Whole channel at tt: 8.47 mV/fC at out, peaking 52.6 ns, Q = 0.706 from AC (shaper_q bench: v(sha)/i(shin),
-*   2nd-order fit up to 5 MHz, lift included), shaper loop pm 74 deg (loop_shaper).
 *
-* Structure: NMOS-input folded cascode (input finger = M1's finger at M1's current per finger,
-* fold node at vdd-0.20 V so that shin = in), output sha. Bridged-T from sha to shin, unequal arms:
-* R1 shin-mid, R2 mid-sha, C3 mid-vss, C2 shin-sha. Transfer V_sha/I_shin =
-* (S + s P C3)/(1 + s C2 S + s^2 P C2 C3), S = R1+R2, P = R1*R2: for fixed S and P*C3 the split R1/R2
-* does not change the shape, so R1 = 0.3 S (small) keeps mid's dip during the pulse small and the lift's
-* current I_L = (sha - shin)/R2 low (7 uA ss_cold .. 16 uA ff_hot). Lift: an rppd-degenerated NMOS sink at mid, mirrored 1:1 from a
-* master that sees the rest level it must make (divider from vdd, Thevenin 20k; Rth + Rrep + Rsr = R2).
-* Every mirror gate that reaches the signal is filtered (rppd + capacitor, anti-parallel start-up diodes).
-* Lowpass R1t/(MIM + NMOS gate) from sha to sho, tau1 = 2.2*tauz.
-* Noise (tt, whole channel, .noise at out 100 Hz..2 GHz, ENC 143 e-): shaper 90 e- (RT 47 e-); with the
-*   first-cut preamp (helper run, ENC 155 e-) the shaper's 97 e- were: lift sink Rs 56 and
-*   Ml 29 (mid -> sha is flat from 100 Hz, the floor is ~4kT*I_L/(V_Rs + 2nUT)), R2 33, R1 38, tau1 R 24,
-*   fold source (XRfa 24, XMpb 21, XM2 19).
+* Figures: schematic, the channel with the preamp and fbbias at the contract of release 0.2 (the
+* shaper designer's scratch cut of those two leaves: M1 = 80 fingers 2u x 0.4u, fold at vdd - 0.25 V),
+* `signoff sim signoff/digqpre.toml BENCH --corner C -j 2`; corners listed tt / ss_cold / ss_hot /
+* ff_cold / ff_hot. A scratch op deck gives the levels and currents.
+* Levels (op): fold 250 / 253 / 259 / 242 / 238 mV below vdd (contract 250 +- 20); sha = sho rest
+*   0.660 / 0.651 / 0.644 / 0.688 / 0.660 V (pulse bench: vdd - sha = 540 / 429 / 436 / 632 / 660 mV,
+*   row sha_room_rest >= 350); lowest sha with 20 fC at 50 nA 0.316 / 0.316 / 0.329 / 0.309 / 0.311 V
+*   (tail, row sha_room_pulse >= 0.30). sha's rest is squeezed from both sides at 1.08 V: XM3 needs
+*   fold - sha >= V_DSsat(XM3) + 20 mV (V_DSsat ~4 UT = 0.137 V at 85 C, and ~17 mV more at the
+*   injection edge, when the preamp's 1 ns edge lifts shin before the loop answers), while sha must
+*   keep 0.30 V + 20 fC swing + 50 nA shift below it.
+* Supply current 0.361 mA at tt (scratch op deck, shaper alone on its own supply).
+* Whole channel at tt: 6.72 mV/fC at out, peaking 55 ns; Q 0.693 (shaper_q), loop pm 89 deg at 274 MHz.
+*
+* Structure: NMOS-input folded cascode (XM1 .. XM5), output sha. Bridged-T from sha to shin, unequal
+* arms: R1 shin-mid, R2 mid-sha, C3 mid-vss, C2 shin-sha. V_sha/I_shin = (S + s P C3)/(1 + s C2 S +
+* s^2 P C2 C3), S = R1 + R2, P = R1 R2: the split at fixed S and P C3 does not change the shape.
+* Lift: a degenerated NMOS sink at mid (XMl), a 4:1 copy of a master (XMr) that is fed from a divider
+* on vdd: sha = shin + I_L R2 = shin + alpha (b vdd - V_GS(XMr)), b = 0.45, alpha = 4 R2 / R_m = 1.15
+* (R_m = Rth + Rrep + Rsr, all rppd, so alpha is a resistor ratio). shin - V_GS(XMr) cancels most of
+* shin's corner spread; alpha > 1 adds -0.15 shin, which raises sha at ff (where the swing is largest)
+* against ss_hot (where XM3's ceiling is lowest). The lift follows vdd at 0.52 V/V; behind the buffer
+* the supply bench reads 0.34 V/V (release 0.1: 0.42). No vdd-free level fits: see the report of the
+* shaper's cut (the window at 1.08 V is 0.30 V + swing .. fold - 4 UT, the swing grows 13 % from ss to
+* ff, and iref x rppd moves 10 % the wrong way).
+* tau1: rppd/MIM lowpass sha -> sho (half MIM, half NMOS gate, so that the gain does not follow the MIM
+* corner fully; design review of the plan, case 2).
+* Every mirror gate that reaches the signal is filtered (rppd + capacitor, anti-parallel start-up
+* diodes). Capacitors on PMOS gates that track vdd go to vdd, on NMOS gates to vss.
+* Noise (noise bench, ENC and shares from the per-device spectra): ENC 159 / 138 / 176 / 140 / 188 e-;
+*   shaper 109 / 96 / 119 / 97 / 118 e-; at tt RT 52 e-, lift 68 e- (XMl, XRs, XMr below 100 kHz,
+*   XRf), tau1 R 39 e-. Below ~100 kHz shin's own error reaches out with gain ~1 (the shaper is
+*   DC-coupled), so 1/f and filter noise of the fold current sources and of the lift count.
 *
 .subckt shaper shin sho ib vdd vss
 * ---------------- amplifier ----------------
-* input: 16 fingers of M1's 5u x 0.3u finger at ~10.6 uA/finger (~170 uA) -> shin = in at DC (+-1 mV over corners)
-XM1   fold shin vss vss sg13_lv_nmos w=80u l=0.3u ng=16
-* fold source: 27.5 units of Mpb (275 uA = input + XM4's ~105 uA), trimmed so that shin - in is centred; gate filtered (pbf)
-XM2   fold pbf vdd vdd sg13_lv_pmos w=275u l=0.5u ng=55
-* output cascode: 26 fingers at ~5 uA/finger (~105 uA + lift); weak inversion so it stays saturated at V_SD(fold-sha) >= 0.16 V
-XM3   sha vcpf fold vdd sg13_lv_pmos w=104u l=0.3u ng=26
-* output sink: 10 units of Mnb (~105 uA); L=4u: output resistance for ~39 dB DC loop gain and low gm (noise);
-* gate filtered (vbnf): its noise enters as the amplifier's series noise, which reaches sha with gain >= 1 from 100 Hz
-XM4   sha vbnf vss vss sg13_lv_nmos w=60u l=4u ng=10
-* lift compensation: 1 unit of Mpl = the lift current into fold, so the input current does not follow I_L over corners
-XM5   fold vplf vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+* input: the contract's 16 fingers of M1's 2u x 0.4u finger at 10.6 uA per finger (170 uA; op: 10.61..10.73 uA)
+XM1   fold shin vss vss sg13_lv_nmos w=32u l=0.4u ng=16
+* fold source: 31.3 units of XMpb (12u/1u = three 4u/1u fingers at 10 uA): 313 uA = input 170 uA + output branch
+* 150 uA - XM5's share; trimmed so that XM1 carries 10.6 uA per finger. W/L 12 at 10 uA: V_DSsat <= 0.21 V at
+* the fold's 0.24..0.26 V, margin 51 mV (ff_hot) .. 114 mV (ss_cold); a 4u/1u unit (W/L 4) left 4 mV at ss_hot
+* and -9 mV at ff_hot. gm/Id ~8: the source's own noise stays below XM1's
+XM2   fold pbf vdd vdd sg13_lv_pmos w=376u l=1u ng=94
+* output cascode: 104 fingers, weak inversion at ~155 uA: V_DSsat 0.137 V at ss_hot, near the 4 UT floor
+* (832u gives only 5 mV less and adds fold capacitance); margin 37 mV at rest, 20.5 mV at the injection edge (ss_hot)
+XM3   sha vcpf fold vdd sg13_lv_pmos w=416u l=0.3u ng=104
+* output sink: 27 fingers of XMnb's 6u/4u finger, 146..153 uA (drain at sha, 10 % above the diode's ratio by DIBL);
+* 150 uA rather than 100 uA: the preamp's fast edge lifts shin ~26 mV in 1.5 ns at 20 fC, XM1 takes that current
+* from XM3, and the fold dips; with more standing current XM3's margin dips 17 mV instead of 21 mV. L=4u: output
+* resistance (loop gain 33..34 dB) and low gm
+XM4   sha vbnf vss vss sg13_lv_nmos w=162u l=4u ng=27
+* lift compensation: 4 units of XMpl = the lift current I_L into fold, so XM1's current does not follow I_L
+XM5   fold vplf vdd vdd sg13_lv_pmos w=48u l=1u ng=12
 * ---------------- bias from ib (10 uA sunk by the bias block) ----------------
-* low-voltage cascode pair: Mpb at V_SD = 0.2 V like XM2 (gate at ib = drain of Mpcr) -> ratio 27.5
-XMpb  f2 ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMpcr ib vcp f2 vdd sg13_lv_pmos w=8u l=0.3u ng=2
-* 10 uA copy to the NMOS reference (cascoded like Mpb so that the ratio holds)
-XMp2  f3 ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMp2c vbn vcp f3 vdd sg13_lv_pmos w=8u l=0.3u ng=2
-* NMOS reference diode, 10 uA, unit of XM4
-XMnb  vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=1
-* cascode gate: vcp = vdd - Ic*Rc - V_SG(replica at XM3's density) -> fold = vdd - 0.20 V
-XRc   vdd c1 vss rppd w=1u l=171u
-XMpcd vcp vcp c1 vdd sg13_lv_pmos w=4u l=0.3u ng=1
-* 5 uA sink for the vcp branch (half unit of Mnb); on the UNFILTERED vbn: with vbnf the vcp/vbn loop (XMp2c's gate is vcp)
-* took ~5 us to leave its low-current state at ss_cold start-up; its noise reaches XM3 only through the vcpf filter
-XMnc  vcp vbn vss vss sg13_lv_nmos w=3u l=4u ng=1
+* self-biased low-voltage cascode (gate of XMpcr at ib, 14k from the diode's gate): V_SD(XMpb) = V_SG(XMpb) +
+* 10 uA x 14k - V_SG(XMpcr) ~ the fold's 0.25 V, and no loop: the vcp-biased cascode of release 0.1 locked at zero
+* current in the start-up bench at ss_cold (vcp at vdd held both cascodes off)
+XMpb  f2 pbd vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XMpcr pbd ib f2 vdd sg13_lv_pmos w=36u l=0.3u ng=9
+XRsb  pbd ib vss rppd w=1u l=53.8u
+* 10 uA copy to the NMOS reference, cascoded like XMpb
+XMp2  f3 pbd vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XMp2c vbn ib f3 vdd sg13_lv_pmos w=36u l=0.3u ng=9
+* NMOS reference diode, 10 uA in two fingers of 6u/4u: the finger of XM4 and XMnc (one finger = 5 uA; a 3u finger
+* for XMnc read 4.1..5.4 uA over corners by its narrow-width threshold)
+XMnb  vbn vbn vss vss sg13_lv_nmos w=12u l=4u ng=2
+* cascode gate: vcp = vdd - Ic Rc - V_SG(XMpcd), fold = vdd - Ic Rc + V_SG(XM3) - V_SG(XMpcd). XMpcd runs at ~1/3 of
+* XM3's current density, so V_SG(XM3) - V_SG(XMpcd) ~ n UT ln 3 grows with T and offsets Rc's 170 ppm/K and Ic's
+* rise at hot (fold at ss: 17 mV deeper at hot with a copy at XM3's density, 6 mV with this one). Rc = 55.9k.
+XRc   vdd c1 vss rppd w=1u l=215u
+XMpcd vcp vcp c1 vdd sg13_lv_pmos w=48u l=0.3u ng=12
+* 5 uA sink for the vcp branch (one finger of XMnb); on the unfiltered vbn (release 0.1, failure 26)
+XMnc  vcp vbn vss vss sg13_lv_nmos w=6u l=4u ng=1
 * ---------------- feedback: bridged-T, unequal arms ----------------
-* R1 = 16.7k, R2 = 39.1k (S = 55.8k, P = 0.65e9): mid dips only ~0.3 x S's share, so the lift sink stays nearly saturated
-* (shaper-alone INL 0.95 % -> 0.27 % at ff_hot vs equal arms); I_L = (sha - shin)/R2 (7..16 uA)
-XRT1  shin mid vss rppd w=1u l=65.0u
-XRT2  mid sha vss rppd w=1u l=151.6u
-* C2 ~0.66 pF sets the gain (7 % below the first cut at tt, so that sha fits 0.30..0.73 V at ss_cold);
-* C3 ~1.7 pF: Q = sqrt(P*C3/C2)/S' = 0.706 measured with the sink's r_out (~0.4 MOhm, S' = 57.5k) and the amplifier
-XC2   sha shin cap_cmim w=20.6u l=20.6u
-XC3   mid vss cap_cmim w=33.4u l=33.4u
+* R1 = 11.6k, R2 = 34.8k (S = 46.4k, R1 = 0.25 S): mid dips ~40..60 mV at 20 fC, so XMl keeps 35 mV at ff_hot
+* (R1 = 0.3 S left 11 mV); I_L = (sha - shin)/R2 = 4.8..11.7 uA over corners
+XRT1  shin mid vss rppd w=1u l=44.7u
+XRT2  mid sha vss rppd w=1u l=134.0u
+* C2 ~0.78 pF sets the gain: 15 % below release 0.1 so that sha's 20 fC swing at 50 nA fits between 0.30 V and
+* XM3's ceiling at 1.08 V (ss_hot); the 5 fC peak at ss_hot is 30.9 mV (row function >= 30).
+* C3 ~2.3 pF: Q 0.688..0.695 from AC (shaper_q); a C3 for 0.70..0.71 raised the ss_hot tail from 0.84 to 1.19 %
+XC2   sha shin cap_cmim w=22.57u l=22.57u
+XC3   mid vss cap_cmim w=39.0u l=39.0u
 * ---------------- lift: current sink at mid ----------------
-* divider from vdd: Vth = 0.553*vdd, Thevenin 20.0k (rppd only: no MOS noise in the level; ratio tracks exactly)
-XRda  vdd la vss rppd w=1u l=140.4u
-XRdb  la vss vss rppd w=1u l=173.7u
-* Rrep = 12.5k: Rth + Rrep + Rsr = R2 (39.0k) -> with Ml = Mr, Rs = Rsr: sha = Vth + shin - V_GS(Mr)
-XRrep la lb vss rppd w=1u l=48.6u
-* master diode: 16 x 5u x 1u, weak inversion (V_GS follows shin's corner spread better than a short finger at high density,
-* L=1u for 1/f; L=2u tracked worse: ss_cold sha +40 mV); degenerated by Rsr = Rs
-XMr   lb lb lsr vss sg13_lv_nmos w=80u l=1u ng=16
-XRsr  lsr vss vss rppd w=1u l=25.23u
-* gate filter: Rf = 5k with an NMOS gate cap of 66..80 pF at lg = 0.25..0.35 V (AC, tt and ff_hot; 54..72 pF ss_cold):
-* kT/C at the sink gate is what is left
-* (mid -> sha is flat, so a filter pole only helps the master's noise above it); Rf small for start-up (sho <= 10 us ss_cold)
-XRf   lb lg vss rppd w=1u l=19.4u
-XCf   vss lg vss vss sg13_lv_nmos w=720u l=10u ng=18
+* divider from vdd: b = 0.45, Thevenin Rth = 56.9k (rppd only); Rrep + Rth + Rsr = R_m = 121k = 4 R2 / 1.15
+XRda  vdd la vss rppd w=1u l=486u
+XRdb  la vss vss rppd w=1u l=397.6u
+XRrep la lb vss rppd w=1u l=224.3u
+* master diode at I_L/4, one 4u/4u finger (W/L 1 per 1/4 of I_L, the density of XMl): moderate inversion, so
+* sha falls 7 mV from -40 to 85 C at ss (XM3's ceiling falls ~45 mV there); with weak-inversion masters sha rose
+* 20..50 mV, with short (0.4u) ones 12 mV. Degenerated by Rsr = 4 Rs.
+XMr   lb lb lsr vss sg13_lv_nmos w=4u l=4u ng=1
+XRsr  lsr vss vss rppd w=1u l=23.1u
+* gate filter: 15k with ~40 pF of NMOS gate, ~1.4 us with the master's output resistance: sho settles by 14.8 us at
+* ss_hot in the start-up bench (a second pole of 40 pF and 30k gave 33 us; 70 pF with 15k, and XM2's slower gate
+* filter, 22 us).
+* In band a 20 mV supply step moves out 2.6 mV within 1 us through this path (0.39 fC, shaper and buffer alone)
+XRf   lb lg vss rppd w=0.5u l=28.8u
+XCf   vss lg vss vss sg13_lv_nmos w=400u l=10u ng=10
 * start-up diodes across Rf (off at small signal)
 XMsl1 lb lb lg vss sg13_lv_nmos w=1u l=1u ng=1
 XMsl2 lg lg lb vss sg13_lv_nmos w=1u l=1u ng=1
-* lift sink: copy of Mr; Rs = 6.5k (ff_hot: ls 0.097, V_DS 0.12 V = 4 UT at 85 C at rest): larger Rs = less noise, less compliance
-XMl   mid lg ls vss sg13_lv_nmos w=80u l=1u ng=16
-XRs   ls vss vss rppd w=1u l=25.23u
-* copy of the lift current into a PMOS diode for the compensation XM5
-XMr2  vpl lb lsr2 vss sg13_lv_nmos w=80u l=1u ng=16
-XRsr2 lsr2 vss vss rppd w=1u l=25.23u
-XMpl  vpl vpl vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+* lift sink: four fingers of XMr (W/L 4 at 4.8..11.7 uA); Rs = 1.5k: at ff_hot mid rests at 0.294 V and dips ~55 mV
+* (20 fC at 50 nA),
+* V_DS - V_DSsat 35 mV there; wider sinks (W/L 6) lost the temperature slope of the master, more Rs the compliance
+XMl   mid lg ls vss sg13_lv_nmos w=16u l=4u ng=4
+XRs   ls vss vss rppd w=1u l=5.77u
+* copy of the master current into a PMOS diode (unit of XMpb) for the compensation XM5 (4 units)
+XMr2  vpl lb lsr2 vss sg13_lv_nmos w=4u l=4u ng=1
+XRsr2 lsr2 vss vss rppd w=1u l=23.1u
+XMpl  vpl vpl vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 * ---------------- tau1 lowpass sha -> sho ----------------
-* R1t*Ct1 = 2.2*tauz: R1t = 13.2k, Ct1 ~3 pF = 1.5 pF MIM + 1.5 pF NMOS gate (the gate part does not follow the MIM corner
-* and opposes the 1/C_MIM gain dependence, issue 4 case 2; gate at sho >= 0.45 V so in inversion). kT/Ct1 ~24 e-
-XR1   sha sho vss rppd w=1u l=51.1u
-XCt1  sho vss cap_cmim w=31.6u l=31.6u
-XCg   vss sho vss vss sg13_lv_nmos w=12.5u l=10u ng=1
+* R1t = 26.5k into ~1.45 pF (0.75 pF MIM + NMOS gate of XCg and of the buffer's follower): tau1 ~38 ns (~2 tauz).
+* R1t twice release 0.1's 13.2k (and half the C): at 3..10 MHz R1t is the heaviest load on sha, and the lighter load
+* stiffens the virtual ground: ss_hot tail 1.97 % -> 0.90 % at one state of the design (same tau1); costs kT/C
+* (tau1 R 27 -> 39 e- at tt)
+XR1   sha sho vss rppd w=1u l=102.2u
+XCt1  sho vss cap_cmim w=22.3u l=22.3u
+XCg   vss sho vss vss sg13_lv_nmos w=5u l=10u ng=1
 * ---------------- gate filters: mirror noise kept out of the band ----------------
-* XM2's gate: 130k + 7.4 pF MIM to vdd (1 us): reference noise x27.5 would reach fold; tau set by start-up (2 us gave sho 14 us)
-XRfa  ib pbf vss rppd w=0.5u l=250u
-XCfa  vdd pbf cap_cmim w=70u l=70u
-XMsa1 ib ib pbf vss sg13_lv_nmos w=1u l=1u ng=1
-XMsa2 pbf pbf ib vss sg13_lv_nmos w=1u l=1u ng=1
-* XM4's gate: 200k + 4.1 pF MIM (0.8 us)
+* XM2's gate: 100k + 15 pF MIM to vdd (and ~3 pF of XM2's gate): ~1.8 us; above the pole the noise at pbf goes as
+* 1/(C sqrt R), so this filters better than 260k with 7.4 pF, which took 2.7 us and held start-up to 22 us at ss_hot
+XRfa  pbd pbf vss rppd w=0.5u l=192.3u
+XCfa  vdd pbf cap_cmim w=100u l=100u
+XMsa1 pbd pbd pbf vss sg13_lv_nmos w=1u l=1u ng=1
+XMsa2 pbf pbf pbd vss sg13_lv_nmos w=1u l=1u ng=1
+* XM4's gate: 200k + 4.1 pF MIM (~1.2 us with XM4's gate)
 XRfb  vbn vbnf vss rppd w=0.5u l=385u
 XCfb  vbnf vss cap_cmim w=52u l=52u
 XMsb1 vbn vbn vbnf vss sg13_lv_nmos w=1u l=1u ng=1
 XMsb2 vbnf vbnf vbn vss sg13_lv_nmos w=1u l=1u ng=1
-* XM3's cascode gate: 200k + 2 pF MIM (0.4 us)
+* XM3's cascode gate: 200k + 2 pF MIM to vdd (design review of release 0.1, RV5: vcp tracks vdd, so its capacitor
+* goes to vdd; the self-biased bias chain starts the cascode, start-up 11..18 us)
 XRfc  vcp vcpf vss rppd w=0.5u l=385u
-XCfc  vcpf vss cap_cmim w=36.5u l=36.5u
+XCfc  vdd vcpf cap_cmim w=36.5u l=36.5u
 XMsc1 vcp vcp vcpf vss sg13_lv_nmos w=1u l=1u ng=1
 XMsc2 vcpf vcpf vcp vss sg13_lv_nmos w=1u l=1u ng=1
 * XM5's gate: 200k + 2 pF MIM to vdd

@@ -176,3 +176,70 @@ listed tt / ss_cold / ss_hot / ff_cold / ff_hot where five are given.
     the 4 UT bound at ff_hot and the sink's margin at ff_cold leave a window of a few mV; a
     sink unit deeper in weak inversion would lower its V_DSsat but takes its reference diode
     out of saturation at ff_hot.
+
+### shaper and buffer (the contract of release 0.2: M1's finger 2u x 0.4u, fold at vdd - 0.25 V)
+
+Figures are from the schematic channel with the preamp and fbbias cut to the
+contract by the shaper's designer (a scratch cut, not the preamp's own),
+`signoff sim signoff/digqpre.toml BENCH --corner C`, and from scratch decks
+named in the shaper's netlist.
+
+42. **XM3 in triode at ss_hot (V_DS - V_DSsat -135 mV).** The contract's fold
+    is 50 mV deeper than release 0.1's, and shin rose 55..80 mV, which the
+    lift added to sha (0.82 V at ss_hot). XM3's V_DSsat is ~4 UT (0.137 V at
+    85 C) however wide it is, and the preamp's 1 ns edge lifts shin before the
+    loop answers, which costs XM3 another ~17 mV at the edge. Fix: sha's rest
+    level moved to 0.644 V at ss_hot, the shaper's gain 15 % lower so that the
+    20 fC swing at 50 nA still clears 0.30 V, XM4 at 150 uA (XM3 keeps current
+    through the edge), XM3 416u: margin 20.5 mV at the edge.
+43. **The fold source's cascode under V_DSsat at ff_hot (XMpcr -25 mV).** With
+    its gate on vcp, V_SD(XMpcr) = V_SG(XMpb) - V_SD(XMpb), and V_SD(XMpb)
+    followed the fold to 0.25 V. A narrower unit (4u/1u) then left XM2 itself
+    -9 mV. Fix: a 12u/1u unit and a self-biased cascode (gate at ib, 14k from
+    the diode's gate): XM2 >= 51 mV, XMpb >= 29 mV.
+44. **The shaper's bias locked at zero current in the start-up bench at
+    ss_cold** (shin at 1 mV after 100 us). vcp set the gates of the cascodes
+    that carried the current making vcp (XMpcr, XMp2c); with vcp at vdd both
+    stayed off. Fix: the self-biased cascode of 31, which has no loop.
+45. **A lift level that does not follow vdd does not fit at 1.08 V.** sha must
+    rest below fold - V_DSsat(XM3) - 20 mV (vdd-referenced) and above 0.30 V +
+    the 20 fC swing at 50 nA (ground-referenced, 13 % larger at ff than at ss),
+    and iref x rppd moves 10 % against the direction needed. Lift levels with
+    0.20..0.35 V/V of vdd left sha 20..50 mV outside the window at ss_hot or
+    ff. Kept: 0.45 vdd through a 1.15 resistor ratio (sha moves 0.52 V/V; out
+    0.34 V/V, release 0.1: 0.42). Open (RV5).
+46. **A long lift filter with a power-on switch** (to keep a supply step's
+    DC shift out of the band) was dropped: the switch, off with V_DS = 0, is a
+    device the margins bench judges, and at ss_cold its gate (at most vdd)
+    barely exceeds the filtered node plus V_T. A second RC pole of 40 pF
+    doubled sho's start-up (33 us at ss_hot). The filter stays at ~1.4 us.
+47. **Start-up 22 us at ss_hot** with XM2's gate filter at 260k / 7.4 pF (2.7 us
+    with XM2's gate) and 70 pF on the lift gate. Fix: 100k / 15 pF (filters
+    better above 1 MHz) and 40 pF: 17.7 us, set by the preamp's pre.
+48. **The lift's master chose between two slopes.** Weak-inversion masters
+    track shin across process but rise 20..50 mV from -40 to 85 C (XM3's
+    ceiling falls ~45 mV); strong or long masters fall with temperature but
+    the master's current doubles from ss to ff, so sha fell from ss_hot to
+    ff_hot. Fix: a moderate master (W/L 1 per quarter of I_L, L=4u) and the
+    resistor ratio 1.15, which adds -0.15 shin (sha higher at ff).
+49. **An offset sink on the lift divider (2 uA from the NMOS reference)** put
+    the reference's 1/f noise into sha below 100 kHz (23..49 e-). Removed.
+50. **The lift sink under V_DSsat at ff_hot in a 20 fC pulse (-21 mV).** mid
+    rests at shin (0.294 V) and dips with R1's share of the signal current.
+    Fix: R1 = 0.25 S (C3 retuned for the same P C3), sink W/L 4 with 1.5k:
+    35 mV.
+51. **Undershoot 1.97 % at ss_hot with tau1's resistor at 13.2k.** At 3..10 MHz
+    that resistor into its capacitor is the heaviest load on sha and softens
+    the virtual ground. Fix: 26.5k into half the capacitance (same tau1):
+    0.90 %; tau1's kT/C rises from 27 to 39 e- at tt.
+52. **Q trimmed to 0.70..0.71 raised the ss_hot undershoot to 1.19 %.** Kept at
+    0.69 (0.84 %), inside the 0.67..0.75 row.
+53. **The buffer's out at 0.144 V at ss_cold** (20 fC at 50 nA, row 0.15 V)
+    with sho's lower rest level. Fix: follower 160u (V_GS -26 mV): 0.175 V.
+54. **Degenerating the buffer's sink** (3k) cut its noise by 2 e- and left it
+    52 mV under V_DSsat at ss_cold. Reverted; a 1.5 pF MIM at out lowers the
+    follower's kT/C noise instead (60 -> 39 e- at tt).
+55. **NMOS L=4u mirrors read 10 % high with their drains far from the diode's
+    V_GS** (XM4 at sha), and a 3u finger copying a 6u finger read 4.1..5.4 uA
+    for 5 uA (narrow-width threshold). Fix: one finger for all copies of the
+    NMOS reference, XM2 trimmed against XM4's real current.
