@@ -506,10 +506,41 @@ def post_overload(d):
     return out
 
 
+def largest_swing_within(t, v, t_from, t_to, window):
+    """Largest max - min of v over any interval of length window that starts
+    in [t_from, t_to]: what a peak-against-baseline measurement of that
+    length can take for signal."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t[0] > t_from or t[-1] < t_to + window:
+        raise MeasureError("the record does not hold the disturbance's windows")
+    sel = (t >= t_from) & (t <= t_to + window)
+    ts, vs = t[sel], v[sel]
+    if len(ts) < 10:
+        raise MeasureError("too few samples in the disturbance's windows")
+    worst = 0.0
+    j = 0
+    for i in range(len(ts)):
+        if ts[i] > t_to:
+            break
+        while j < len(ts) - 1 and ts[j + 1] <= ts[i] + window:
+            j += 1
+        seg = vs[i:j + 1]
+        worst = max(worst, float(seg.max() - seg.min()))
+    return worst
+
+
+SUPPLY_WINDOW = 200e-9   # four peaking times: the length of one pulse measurement
+SUPPLY_SPAN = 5e-6       # how long after each supply edge windows start
+
+
 def post_supply(d):
     """RV5: in-band disturbance of a 20 mV supply step as input charge. The
-    gain comes from the 5 fC pulse of the same run; the disturbance is the
-    largest |out - out before the edge| within 1 us of each vdd edge."""
+    gain comes from the 5 fC pulse of the same run. The disturbance is the
+    largest change of out within any 200 ns (four peaking times: what a
+    measurement of one pulse against the baseline just before it can take
+    for charge) among windows that start from 200 ns before to 5 us after
+    each vdd edge; the slow shift of the rest level is supply_dc_vv's."""
     w = read_wrdata(os.path.join(d, "supply.dat"))
     (te, step), = injection_edges(w["time"], w["v(src)"])
     q = charge_of_step(step)
@@ -519,13 +550,8 @@ def post_supply(d):
     vedges = injection_edges(t, vdd, min_step=5e-3)
     if len(vedges) != 2 or not (vedges[0][1] > 0 > vedges[1][1]):
         raise MeasureError(f"vdd has {len(vedges)} edges, not a step up and back")
-    worst = 0.0
-    for tv, _ in vedges:
-        before = baseline_at(t, out, tv)
-        sel = (t >= tv) & (t <= tv + 1e-6)
-        if sel.sum() < 10 or t[-1] < tv + 1e-6:
-            raise MeasureError("the record ends within 1 us of a supply edge")
-        worst = max(worst, float(np.max(np.abs(out[sel] - before))))
+    worst = max(largest_swing_within(t, out, tv - SUPPLY_WINDOW, tv + SUPPLY_SPAN, SUPPLY_WINDOW)
+                for tv, _ in vedges)
     return {"supply_fc": 1e3 * worst / mv_per_fc, "supply_mv": 1e3 * worst, "gain_mv_fc": mv_per_fc}
 
 

@@ -3,9 +3,11 @@ digqpre supply: a 20 mV step of vdd, up and back, 10 ns edges (RV5)
 * of this run; vdd steps +20 mV at 6 us and back at 16 us. Figures (post:
 * benches/measure.py supply): supply_dc_vv, the size of the DC shift of out
 * over the shift of vdd, from two operating points at vdd -+ 20 mV (its sign
-* in supply_dc_signed_vv); supply_fc, the
-* largest in-band disturbance of out within 1 us of either edge, against
-* out just before it, as input charge (fC) through the gain of the pulse.
+* in supply_dc_signed_vv); supply_fc, the in-band disturbance as input
+* charge (fC, through the gain of the pulse): the largest change of out
+* within any 200 ns (four peaking times, the length of one pulse measured
+* against the baseline just before it) among windows from 200 ns before to
+* 5 us after either edge.
 .include spice/digqpre.spice
 Xdut in out iref vdd 0 digqpre
 Vdd vdd 0 dc {vdd} PWL(0 {vdd} 6u {vdd} 6.01u {vdd+0.02} 16u {vdd+0.02} 16.01u {vdd})

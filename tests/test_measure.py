@@ -412,3 +412,21 @@ def test_margins_lists_devices_and_reasons():
 def test_margins_needs_every_placed_leaf():
     with pytest.raises(m.MeasureError, match="lacks"):
         margins.listed_devices(LEAVES_NET, TOP_NET.replace(".ends", "Xsh shin sho ib vdd vss shaper\n.ends"))
+
+
+def test_supply_takes_a_slow_creep_by_its_change_within_a_pulse():
+    # no fast part: out creeps 6.8 mV with tau = 1.4 us after the first edge
+    # and back after the second; within 200 ns it moves 6.8 (1 - exp(-0.2/1.4)) mV
+    tau = 1.4e-6
+    t = np.arange(0, 26e-6, 2e-9)
+    up = np.where(t >= 6e-6, 1 - np.exp(-(t - 6e-6) / tau), 0.0)
+    down = np.where(t >= 16e-6, 1 - np.exp(-(t - 16e-6) / tau), 0.0)
+    out = 0.5 - shaped(t, 2e-6, 0.040) + 0.0068 * (up - down)
+    got = m.largest_swing_within(t, out, 6e-6 - 200e-9, 11e-6, 200e-9)
+    assert got == pytest.approx(6.8e-3 * (1 - math.exp(-0.2 / 1.4)), rel=0.02)
+
+
+def test_supply_window_needs_the_record():
+    t = np.arange(0, 5e-6, 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.largest_swing_within(t, np.zeros_like(t), 1e-6, 5e-6, 200e-9)
