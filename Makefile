@@ -5,13 +5,15 @@ CONFIG  := signoff/digqpre.toml
 CORE    := signoff/fbcore.toml
 CORNER  ?= tt
 SIM     := signoff sim $(CONFIG)
-BENCHES := pulse noise decay tail idle swing startup shaper_q loop_shaper loop_replica
+BENCHES := pulse noise decay tail idle swing startup shaper_q loop_shaper loop_replica \
+	margins overload supply
 
 .PHONY: sim test pytest signoff signoff-core $(BENCHES) linearity loop_preamp dr3 plots \
 	gds lvs-klayout layout-png
 
 # the channel at tt with a 5 fC pulse: gain and peaking time, ENC, power
-sim:
+# (every bench simulates the extracted core, so the GDS comes first)
+sim: gds
 	$(SIM) pulse --corner tt
 	$(SIM) noise --corner tt
 	$(SIM) idle --corner tt
@@ -30,19 +32,19 @@ signoff: gds
 signoff-core: gds
 	signoff run $(CORE)
 
-$(BENCHES):
+$(BENCHES): gds
 	$(SIM) $@ --corner $(CORNER)
 
 ILEAK ?= 0,5e-8
-linearity:
+linearity: gds
 	$(SIM) $@ --corner $(CORNER) --at ileak=$(ILEAK)
 
 CDET ?= 5e-13,1e-12
-loop_preamp:
+loop_preamp: gds
 	$(SIM) $@ --corner $(CORNER) --at cdet=$(CDET)
 
 # DR3 of the design review: va - in and Rf over vdd at tt
-dr3:
+dr3: gds
 	$(SIM) pulse --corner tt --at vdd=1.08,1.32
 	$(SIM) decay --corner tt --at vdd=1.08,1.32
 
@@ -51,6 +53,7 @@ plots:
 	python3 scripts/plots.py
 
 # ---- the drawn core, fbcore (the architecture, Layout (release 0.2)) -------
+PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT    := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -n sg13g2
 PYTHON_EXE ?= python3
