@@ -243,3 +243,48 @@ named in the shaper's netlist.
     V_GS** (XM4 at sha), and a 3u finger copying a 6u finger read 4.1..5.4 uA
     for 5 uA (narrow-width threshold). Fix: one finger for all copies of the
     NMOS reference, XM2 trimmed against XM4's real current.
+
+### shaper and buffer, fourth cut (the integrated channel of release 0.2)
+
+Figures are from the schematic channel with the extracted fbcore and the front end's final cut,
+`signoff sim signoff/digqpre.toml BENCH --corner C -j 2` in the fourth cut's run (shaper2), and from
+scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_cold / ff_hot.
+
+56. **shin - in out of its 2 mV at ff_hot (-2.68 mV; +1.71 mV at ss_cold).** The shaper's fold
+    was 5 uA x R and moved +-25 mV with the rppd corner against the preamp's divider law, and XM1's
+    current did not follow the preamp's M1 (10.43..10.74 uA per finger over corners). Fix: the
+    preamp's law (0.9 I Rx + 0.1 vdd, Rx/Ry = 0.11, XMcr at XM3's density) with a drop 34..41 mV
+    smaller, XM1 ~2 % above M1 per finger for the DIBL of that difference (one finger: -1.2..-1.8 mV
+    per 50 mV), and a plain fold-source mirror whose V_SD error runs the same way as the preamp's M4:
+    shin - in +0.31 / -0.40 / +1.22 / -0.90 / +0.94 mV.
+57. **The bias block's cascode xbias.xmc3 under V_DSsat at ss_cold and ss_hot (-76 / -67 mV).**
+    The shaper's self-biased cascode hung 10 uA x 14k under its diode: ib at 0.381 V at ss_cold.
+    Fix: a plain PMOS diode at ib (4 fingers 4u/1u): ib 0.554 V, xmc3 86 / 107 mV. No loop is left
+    in the shaper's bias chain.
+58. **The fold source at 12 mV at ss_hot once the fold rose toward vdd - 0.20 V.** At 3.3 uA per
+    4u/1u finger V_DSsat is 0.184 V at ss_hot against a 197 mV drop. Fix: half the density (114
+    fingers at 2.4 uA, V_DSsat 0.172 V) and a drop of 209 mV at ss_hot: XM2 34 mV, XM3 40.5 mV at
+    the injection edge.
+59. **An L = 2u fold-source mirror** (same W/L, less channel-length modulation) widened shin - in's
+    spread over corners from 1.9 to 2.2 mV: the preamp's M4 error, which XM1 must follow, is itself
+    a short-channel one. Kept L = 1u.
+60. **Scaling the bridged-T for +10 % gain overshot.** C2 / 1.1, R1 and R2 x 1.1 and C3 x 1.1/1.21
+    (the same tau0, Q, tauz on paper) gave +13 % gain, Q 0.710 and tauz +5 % (the amplifier's finite
+    gain at the new output branch). Fix: C3 4.5 % smaller and C2 1.5 % larger: +11 % (32.7 mV at
+    5 fC at ss_hot), Q 0.688..0.693.
+61. **sha_min under 0.30 V at ss_cold (0.295 V) and ff_cold (0.294 V)** with the larger gain and the
+    third cut's lift. Fix: the lift divider's b from 0.45 to 0.4755 (+22..29 mV of sha): 0.320 /
+    0.325 V; in 20 mismatch samples at ss_cold 0.311 V at the lowest.
+62. **Supply rows (RV5) not met: out follows vdd at 0.35..0.39 V/V, in-band 0.13..0.30 fC.** With
+    the lift's divider on a quiet supply (scratch) the DC shift is 0.001..0.004 V/V and the in-band
+    figure 0.118 fC at tt, 0.221 fC at ff_hot: the DC shift is the lift's alone, the in-band rest is
+    mostly the front end's (0.10..0.19 fC by the preamp's own notes). Attempts at a lift of ~0.2 V/V,
+    each against the simulated window (ss_cold >= 0.667 V, ss_hot <= 0.696 V, ff_cold >= 0.709 V):
+    (a) a 4x wider master (weak inversion) with b = 0.39: out 0.33 V/V, but sha rose 33 mV from
+    ss_cold to ss_hot, 0.647 V at ss_cold and 0.688 V at ff_cold; (b) a 5 uA PMOS copy of ib into the
+    divider node with b = 0.26: out 0.22..0.25 V/V, but sha 0.738 / 0.740 V at ss against 0.703 /
+    0.688 V at ff (iref x rppd is 10 % high at wcs): with ss_hot under its ceiling ff_cold is 51 mV
+    under its floor; (c) a linear fit of the level over the five corners from vdd, an NMOS V_GS, a
+    PMOS V_SG and iref x rppd: 0.2 V/V misses the window by 10..22 mV, 0.30 V/V fits with 2..14 mV
+    to spare. Every level source but vdd is high at ss, where the window needs it low; a level free
+    of vdd needs a process-free reference of ~0.5 V within +-15 mV. Open; kept 0.35..0.39 V/V.
