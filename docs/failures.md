@@ -288,3 +288,29 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     PMOS V_SG and iref x rppd: 0.2 V/V misses the window by 10..22 mV, 0.30 V/V fits with 2..14 mV
     to spare. Every level source but vdd is high at ss, where the window needs it low; a level free
     of vdd needs a process-free reference of ~0.5 V within +-15 mV. Open; kept 0.35..0.39 V/V.
+
+### the drawn core and the integrated channel (release 0.2)
+
+63. **The kit's KLayout LVS deck mismatched on the dummies.** It drops
+    devices with all four terminals on one net from the layout only. Fix:
+    scripts/spice2cdl.py leaves those devices out of the netlist it writes
+    for that deck (signoff's LVS drops them on both sides).
+64. **pre to shin wiring of 22.8 fF (1.4 % of C1)** with the two buses
+    0.3 um apart. Fix: 1.1 um apart, 14.5 fF.
+65. **DRC faults (Cnt.h, M1.b) with a two-finger unit**, and LU.a (a well
+    tie farther than 20 um) with the release 0.1 unit in the array. Fix:
+    the gate pad reaches every tied stripe, Via1 end caps along x; the
+    2u x 4u unit passes.
+66. **The planted fault m3_one_unit could not be caught once the rows ran
+    on the extracted core**: it changed the schematic only, extraction then
+    refused the mismatch, and a crash is no catch. Fix: the patch changes
+    schematic and layout alike, and the fault remakes the GDS.
+67. **The pulse bench stopped on the extracted core**: it probed M2' by its
+    device name, which extraction renumbers. Fix: the bench reads nets
+    only; M2' and the I2' sink are judged by the margins bench.
+68. **The merged channel's operating point stopped on a false solution**
+    (shin -0.18 V, sho -2e14 V, tau1's rppd beyond its vmax), and the pulse
+    transient from it ran for tens of minutes. The direct Newton solve
+    from zero wandered off; the circuit itself starts up (startup bench).
+    Fix: gmin stepping first for every operating point (ngspice option
+    noopiter, signoff/digqpre.toml).
