@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Generator of the plots in docs/ (make plots), from the waveforms that the
 last `signoff run signoff/digqpre.toml` left in build/signoff/digqpre/spec.
-Every plot is of the schematic (release 0.1: no layout is extracted yet) and
-names the run folder it was drawn from.
+Every plot is of the leaves' schematics with fbcore's extracted layout (C
+only, release 0.2) and names the run folder it was drawn from.
 
   docs/pulse.png      out after 5 fC at the five corners (pulse bench)
   docs/linearity.png  out for 0..20 fC at tt, 0 and 50 nA (linearity bench)
@@ -57,12 +57,12 @@ def corners(bench, dat, xscale, xlabel, ylabel, title, png, relative=False, ylim
 
 def pulse():
     corners("pulse", "pulse.dat", 1e9, "time after the injection edge (ns)", "out - baseline (mV)",
-            "5 fC into 1 pF, schematic (pulse bench, signoff run)", "pulse.png", xlim=(-20, 400))
+            "5 fC into 1 pF, schematic + extracted core (pulse bench, signoff run)", "pulse.png", xlim=(-20, 400))
 
 
 def tail():
     corners("tail", "tail.dat", 1e6, "time after the injection edge (us)", "out - baseline (% of peak)",
-            "tail after 20 fC at 50 nA, schematic (tail bench, signoff run)", "tail.png",
+            "tail after 20 fC at 50 nA, schematic + extracted core (tail bench, signoff run)", "tail.png",
             relative=True, ylim=(-5, 5), line=2)
 
 
@@ -76,7 +76,7 @@ def linearity():
         ax.plot(qs, peaks, "o-", label=f"{label}: INL {inl:.2f} %")
     ax.set_xlabel("charge (fC)")
     ax.set_ylabel("output peak (mV)")
-    ax.set_title("transfer at tt, schematic (linearity bench, signoff run)", fontsize=9)
+    ax.set_title("transfer at tt, schematic + extracted core (linearity bench, signoff run)", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
