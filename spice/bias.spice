@@ -8,7 +8,7 @@
 *           outputs: each SINKS 10 uA out of the pin (cascoded NMOS mirror drain);
 *           the receiving block feeds it from vdd with its own PMOS diode; the pin must stay
 *           above V_GS(MN0) + V_DSsat(MC) + 20 mV (0.50 V at ss_cold); the lowest is ib_pre and
-*           ib_fb at ss_cold, 0.526 V (ib_sh 0.550, ib_buf 0.527)
+*           ib_fb at ss_cold, 0.526 V (ib_sh 0.554 with the fourth cut of the shaper, ib_buf 0.527)
 *   vdd     supply 1.08..1.32 V (only a nominal pin: no device of bias draws from it)
 *   vss     ground
 * Current: no current of its own beyond the 10 uA reference. No start-up circuit needed: a

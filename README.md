@@ -14,11 +14,12 @@ A scaled copy of the feedback device (M3, k units) with k units of Cf's
 capacitor (C1) cancels the feedback pole, its nonlinearity included, straight
 into the shaper's virtual ground.
 
-This is release 0.1: every block is transistors (schematics; preamp and
-shaper in their second cut), the channel shapes 5 fC pulses at the typical
-corner, and every row of the specification has its bench and is measured at
-every corner it names. The drawn and extracted core, the model and the
-datasheet come in releases 0.2 and 0.3.
+This is release 0.2: every block is transistors; the review of release 0.1
+(RV1 to RV5) is answered at every corner where it could be (docs/review.md);
+and the core, fbcore (M2, the 16 units of M3, the 100 units of M2' and their
+dummies), is drawn by layout/fbcore.py on the kit's PCells, DRC and LVS clean,
+and every row of the channel simulates its extraction. The model and the
+datasheet come in release 0.3.
 
 ## Block diagram
 
@@ -33,72 +34,87 @@ datasheet come in releases 0.2 and 0.3.
             |     gate vg      |          |      gate vg           |
   in  ------+--[preamp: M1]----+-- pre ---+                        +-- shin --[shaper]-- sho --[buffer]-- out
   (virtual ground,  NMOS folded cascode      (rises for collected    (virtual     bridged-T,     NMOS source     Cadc 1 pF
-   V_GS(M1) ~0.32 V)                          electrons)              ground      Q = 0.707,     follower
+   V_GS(M1) ~0.38 V)                          electrons)              ground      Q = 0.707,     follower
                                                                       = in)       tau1 lowpass
-  va, vg <-- [fbbias: 1/80 replica of M1's branch in unity feedback = V_GS(M1);
-              I2' = 0.26 uA through fbcore.M2' (n = 100 units) to vg]
+  va, vg <-- [fbbias: one-finger replica of M1's branch in unity feedback = V_GS(M1);
+              I2' = 0.26 uA through fbcore.M2' (n = 100 units of 2u x 4u) to vg]
 ```
 
 | port | direction | level (tt) | meaning |
 |---|---|---|---|
-| in | input | ~0.32 V (V_GS of M1) | detector node; collected electrons pull charge out of it |
-| out | output | baseline 0.49 V (0.38 V at ss_cold) | negative-going semi-Gaussian pulse, 8.5 mV/fC, into a 1 pF ADC sampling capacitor |
-| iref | input | ~0.48 V | 10 uA reference current into the channel |
+| in | input | 0.38 V (V_GS of M1; 0.30 to 0.47 V over corners) | detector node; collected electrons pull charge out of it |
+| out | output | baseline 0.47 V (0.37 V at ss_cold) | negative-going semi-Gaussian pulse, 7.1 mV/fC at tt, into a 1 pF ADC sampling capacitor |
+| iref | input | ~0.64 V | 10 uA reference current into the channel |
 | vdd, vss | supply | 1.2 V, 0 V | 1.08 to 1.32 V |
 
 Leaves, one subcircuit a file in spice/: bias, preamp, fbcore, fbbias,
 polezero, shaper, buffer; spice/digqpre.spice wires them with estimated wire
-loads.
+loads between blocks. fbcore's layout is layout/fbcore.py (`make gds` writes
+build/gds/fbcore.gds; docs/fbcore_layout.png, made by `make layout-png`, shows
+it): M2 in the middle of a row of 17 units with 8 M3 units on each side and a
+dummy at each end, in one n-well tied to pre; M2' as 5 x 20 units in a ring of
+dummies, in its own n-well tied to va; substrate rings on the port vss.
 
 ## Results
 
-From the signoff run of release 0.1 (`signoff run signoff/digqpre.toml`, as
-CI runs it), on the schematics of every leaf with estimated wire loads: no
-layout is drawn or extracted yet. Worst over the five corners (tt 1.2 V 27 C,
-ss 1.08 V at -40 and 85 C, ff 1.32 V at -40 and 85 C) unless a corner is named.
+From `signoff run signoff/digqpre.toml` of release 0.2, as CI runs it: the
+leaves bias, preamp, fbbias, polezero, shaper and buffer are schematics with
+estimated wire loads between blocks; fbcore is its extracted layout (C only)
+in every row. signoff's table calls such rows "met on the schematic", since
+not every block is extracted; its notes name fbcore as the extracted one.
+Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V at -40 and 85 C, ff
+1.32 V at -40 and 85 C) unless a corner is named.
 
-| row of the specification | limit | result (schematic) | status |
+| row of the specification | limit | result (schematic, extracted core) | status |
 |---|---|---|---|
-| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 143 e- at tt, 171 e- at ff_hot | met (stretch missed); the row asks the extracted core: release 0.2 |
-| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 8.47 mV/fC at tt; 0.916 .. 1.080 | met |
-| feedback resistance, largest over smallest | <= 2.0 | 5.15 .. 9.79 MOhm, 1.90 | met (schematic) |
-| peaking time at 1 pF | 35 .. 70 ns | 43.1 .. 62.9 ns (52.6 at tt) | met |
-| INL over 0 .. 20 fC at 0 and 50 nA | <= 1 % | 0.89 % (ff_hot, 0 nA) | met |
-| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 1.40 % (ss_hot); samples <= 1.37 % | met |
-| power at tt, 1.2 V | <= 2.4 mW | 1.71 mW | met |
-| output peak at 5 fC (function) | >= 30 mV | 42.4 mV at tt, 38.8 mV at ss_hot | met |
-| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 93 deg; 71 deg | met |
-| start-up after a 1 us supply ramp | <= 20 us | 18.3 us (ss_hot) | met |
-| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 5.3 % (ff_hot) | missed (stretch) |
+| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 156 e- at tt, 175 e- at ff_hot | met (stretch missed at tt, ss_hot, ff_hot) |
+| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 7.12 mV/fC at tt; 0.919 .. 1.084 | met |
+| feedback resistance, largest over smallest (extracted core) | <= 2.0 | 5.72 .. 9.84 MOhm, 1.72 | met |
+| peaking time at 1 pF | 35 .. 70 ns | 45.5 .. 66.8 ns (55.6 at tt) | met |
+| INL over 0 .. 20 fC at 0 and 50 nA | <= 1 % | 0.80 % (ff_cold, 0 nA) | met |
+| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 0.28 % (ss_cold); samples <= 0.10 % at tt, <= 0.33 % at ss_hot | met |
+| power at tt, 1.2 V | <= 2.4 mW | 1.68 mW | met |
+| output peak at 5 fC (function) | >= 30 mV | 35.6 mV at tt, 32.7 mV at ss_hot | met |
+| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 94 deg; 79 deg | met |
+| start-up after a 1 us supply ramp | <= 20 us | 17.9 us (ss_hot) | met |
+| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 8.0 % (ff_hot) | missed (stretch) |
 | model against transistors, 10 fC peak | <= 5 % | no model yet | pending (release 0.3) |
 
-signoff/pending lists what is open, with reasons; docs/review.md gives the
-design review's findings with their runs and figures. The plots in docs/
-(pulse.png, tail.png, linearity.png, drawn by scripts/plots.py from the same
-run) are of the schematic.
+The core alone, `signoff run signoff/fbcore.toml` on its layout: DRC clean,
+LVS matched, core_ratio (M3's current over 16 times M2's, pre 5 to 200 mV
+above in, extracted) at most 6e-9 % against 1 %; the kit's KLayout LVS deck
+matches too (`make lvs-klayout`). Rows of the project that stay open, with
+their figures, are in signoff/pending (the I2' sink's saturation margin; the
+supply rows of RV5), each with its attempts in docs/attempts.md. The plots in
+docs/ (pulse.png, tail.png, linearity.png, drawn by scripts/plots.py from the
+same run) are of the schematic leaves with the extracted core.
 
 ## Set up and run
 
-On a machine with ngspice, the IHP SG13G2 kit under $PDK_ROOT and signoff:
+On a machine with ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT and signoff:
 
-    python3 -m pip install -r requirements.txt && make sim     # the main job: 5 fC at tt, gain, peaking, ENC, power
-    bash .ci/run                                               # the tests: pytest, then signoff run, whole
+    python3 -m pip install -r requirements.txt && make sim     # the main job: the core's GDS, then 5 fC at tt, gain, peaking, ENC, power
+    bash .ci/run                                               # the tests: pytest, the kit's KLayout LVS, then signoff run, whole, on both configurations
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (`make linearity`,
-`make loop_preamp` take the rows' leakage and detector values).
+`make loop_preamp` take the rows' leakage and detector values); `make gds`,
+`make lvs-klayout` and `make layout-png` serve the drawn core.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine: it
-runs every bench at the corners of the specification (signoff/digqpre.toml,
-which includes the locked limits) and judges each figure. Its last line is
-the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
-that failed stands in signoff/pending, each row with its reason.
+The project needs `signoff`, the sign-off tool installed on the machine. It
+judges two configurations: signoff/digqpre.toml (the channel: every bench at
+the corners of the specification, including the locked limits, with fbcore's
+layout key so that the rows run on its extraction) and signoff/fbcore.toml
+(the drawn core alone: DRC, LVS, extraction and its row core_ratio). Its last
+line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that all that failed stands in signoff/pending, each row with its reason.
 
 ## Documents
 
-- docs/review.md: the design review's findings (DR1 to DR10), each with its
-  run, figure and status.
+- docs/review.md: the design reviews' findings (RV1 to RV5, DR1 to DR10),
+  each with its run, figure and status.
+- docs/attempts.md: the attempts on each row still unmet.
 - docs/failures.md: design failures met, with cause and fix.
 - doc/design_review.rst: cases from reviews of the plan that held.
 - benches/measure.py: the measurements (numpy, scipy); tests in tests/.

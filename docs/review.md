@@ -1,52 +1,61 @@
 # digqpre: review table
 
-The project's table of the design review of the plan (DR1 to DR10 of "digqpre:
-design review of the plan"): each finding, the run that the review names,
-the figure it gave and the finding's status. Every figure is from the
-schematic (release 0.1; no layout is drawn or extracted yet). "signoff run"
-is `signoff run signoff/digqpre.toml` of release 0.1 at its five corners
-(tt 1.2 V 27 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 85 C; ff_cold 1.32 V
--40 C; ff_hot 1.32 V 85 C); "vdd sweep" is `signoff sim
-signoff/digqpre.toml pulse|decay --corner tt --at vdd=1.08,1.32` (`make dr3`).
-Figures are listed tt / ss_cold / ss_hot / ff_cold / ff_hot.
+The project's table of the design reviews: DR1 to DR10 of "digqpre: design
+review of the plan" and RV1 to RV5 of its "Review of release 0.1". Each
+finding has the run that the review names, the figure it gives and its
+status. Every figure is from release 0.2: the leaves' schematics with
+fbcore's extracted layout (C only, layout/fbcore.py), in `signoff run
+signoff/digqpre.toml` at its five corners (tt 1.2 V 27 C; ss_cold 1.08 V
+-40 C; ss_hot 1.08 V 85 C; ff_cold 1.32 V -40 C; ff_hot 1.32 V 85 C), unless a
+line names another run. "vdd sweep" is `signoff sim signoff/digqpre.toml
+pulse|decay --corner tt --at vdd=1.08,1.32` (`make dr3`). Figures are listed
+tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
-| id | finding | run | figure (schematic) | status |
+## Review of release 0.1 (RV1 to RV5)
+
+| id | finding | run | figure (schematic, extracted core) | status |
 |---|---|---|---|---|
-| DR1 | vg below vss; the I2' sink drops out | pulse bench's operating point at 5 corners (op_vg_v, op_sink_margin_mv, op_m2p_ratio); decay; rf_spread | vg 0.172 / 0.136 / 0.223 / 0.126 / 0.191 V (>= 0.10 V at every corner); sink V_DS - V_DSsat 51 / 40 / 81 / 28 / 48 mV; I(M2')/I2' >= 0.998; rf_spread 1.90 | closed: vg >= 0.10 V and the sink saturated at every corner. The level table's 50 mV margin on vg is not reached (36 mV at ss_cold, 26 mV at ff_cold): a wider unit that raises vg lets M2' leave saturation at ff_hot (block designer's sweep) |
-| DR2 | pre out of headroom at 1.08 V, -40 C | tail (20 fC, 50 nA) and linearity at ss_cold | max pre 0.594 V at ss_cold, vdd - max(pre) 486 mV (>= 300, row pre_room); output cascode about 0.18 V over saturation (block bench); INL 0.51 % / 0.19 % at 0 / 50 nA | closed |
-| DR3 | va tracks in at one V_DS only | pulse at tt, vdd sweep | va - in +0.007 / +0.017 / +0.025 mV at 1.08 / 1.20 / 1.32 V; Rf 8.35 / 8.42 / 8.52 MOhm (2 % over vdd); at the other corners va - in +1.19 (ss_cold) .. -1.59 mV (ff_hot) | closed: within 2 mV and decay within 10 % over vdd |
-| DR4 | a series R1 after M3 breaks the nonlinear pole-zero | linearity and tail at 0 and 50 nA, 5 corners; gain at 50 nA against 0 nA | no R1: C1 and M3 end at shin. INL <= 0.89 % (ff_hot, 0 nA); undershoot <= 1.40 % (ss_hot); linearity slope at 50 nA over 0 nA: +2.9 / +2.1 / +3.4 / +2.0 / +4.1 % | open: the gain at 50 nA is 2 to 4 % above the gain at 0 nA against the review's 1 %. Cause (scratch run at tt, 5 fC, the channel with 0 V probes on C1's and M3's ends): M3 carries k times M2's charge at both leakages (6.4 against 16 x 0.41 fC in the first 60 ns at 0 nA, 50.3 against 16 x 3.16 fC at 50 nA), but shin rises 5.6 mV while pre steps 45 mV, so C1's charge in the first 60 ns falls short (68 fC); at 50 nA more of the charge comes through M3, which does not see shin, and 77.1 fC against 74.5 fC reach shin within 60 ns (over 1 us both 79 fC). The fix is a stiffer virtual ground at shin (the shaper's loop gain is 13 to 20 dB at 3 to 10 MHz). The 100 nA stretch row (swing) reads 3.2 / 2.4 / 4.2 / 2.2 / 5.3 % |
-| DR5 | shaper-side noise three times its allowance | noise at tt and ss_hot, ENC share of each leaf printed beside enc_e | ENC 143 e- at tt (<= 160), 160 e- at ss_hot; shares at tt: shaper 90 (the two RT 47), preamp 77, fbcore 63, buffer 51, bias 7 e- | open: RT and lift together ~78 e- at tt against 65 e- (the lift sink's noise sees the flat midpoint-to-sha path from 100 Hz; the shaper's designer puts the floor at ~4kT I_L/(V_Rs + 2nUT), above one RT's). ENC itself is met at every corner |
-| DR6 | a PMOS follower shifts up while the pulse goes down | linearity and tail at ss_cold | NMOS source follower; min sha 0.303 V (>= 0.30), min out 0.166 V (>= 0.15), INL 0.51 % at 0 nA, 0.19 % at 50 nA | closed at its run; the margins are thin: sha rests at 0.733 V at ss_hot, 3 mV over the level table's margin (row sha_room_rest, pending) |
-| DR7 | the gain row over its limit by physics | pulse at 5 corners; gain_rise, gain_fall in report.json | 8.47 / 8.13 / 7.76 / 9.15 / 8.80 mV/fC; gain_rise 1.080, gain_fall 0.916 | closed: an opposing dependence (half of tau1's capacitance is NMOS gate, which does not follow the MIM corner; hand ratio 1/0.9 x 0.965 = 1.07) keeps gain_rise under 1.10 |
-| DR8 | undershoot_pct as first written measures the pulse | pytest on tests/cases/tail_1p5pct.dat; the planted fault M3 = 1 unit | the case reads 1.500 %; with the fault the tail bench reads 20.0 to 29.8 % at the five corners (limit 2 %), caught by signoff's faults check | closed |
-| DR9 | peaking reaches 70 ns at ss_hot | pulse at ss_hot and ff_cold | tpeak 62.9 ns at ss_hot, 43.1 ns at ff_cold (window 38..65); 52.6 ns at tt | closed. The budget's preamp rise of <= 10 ns at ss_hot is 10.5 ns on the block designer's channel deck (not a bench of the project) |
-| DR10 | recovery from pre below in is slow | startup at 5 corners | 14.9 / 17.4 / 18.3 / 11.7 / 11.1 us (<= 20 us), set by pre | closed, with 1.7 us to spare at ss_hot: no start-up path added |
+| RV1 | above full scale the output folds back | overload bench: 5, 10, 20, 40, 60, 100, 150, 200 fC 10 us apart, then 5 fC 5 us after 200 fC; rows overload_monotonic, overload_recovery | largest fall of the peak 0 at every corner (200 fC reads 435 mV at tt against 131 mV for 20 fC); the 5 fC pulse after 200 fC within 0.030 / 0.023 / 0.023 / 0.044 / 0.047 %; largest V_SG of M2 and M3 0.88 / 0.91 / 0.84 / 0.98 / 0.76 V | closed by its run: the 2u x 4u unit (W/L 0.5) sinks 71 to 157 uA at 200 fC, within what the output stage gives, and pre never falls below in. The architecture's "M2 and M3 stay out of strong inversion" is not met above ~60 fC: a clamp that is off at pre - in = 0.32 V (20 fC on 50 nA) and on by 0.45 V is beyond a MOS's 70 to 90 mV per decade (front-end designer's analysis, docs/failures.md 31) |
+| RV2 | M2' out of saturation at ff_hot; Rf follows the threshold there | margins bench: m2p_vsd_ut, vg_v; decay; rows m2p_saturation, vg_level, rf_spread | V_SD(M2') 9.3 / 17.3 / 7.4 / 12.6 / 4.28 UT (0.84 UT at ff_hot in release 0.1); vg 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V; I2' from a sink of the reference's length; Rf 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm, rf_spread 1.72 (1.90 in release 0.1) | closed: M1's current density doubled (finger 2u x 0.4u, in up ~70 mV) and the unit cut to 2u x 4u. The I2' sink's own margin is open under RV3 |
+| RV3 | gain-setting devices under V_DSsat at rest at ff_hot | margins bench: V_DS - V_DSsat of every signal and mirror device at rest and through 20 fC at 0 and 50 nA (table in its run folder); row margin_min; shaper_q at every corner | least margin 16.2 / 25.0 / 22.8 / 8.9 / 17.8 mV: the I2' sink (fbbias XMsk1) at every corner but ss_hot, where it is the preamp's Mc; every other device >= 20 mV (release 0.1: -79 mV at ff_hot); Q 0.692 / 0.693 / 0.693 / 0.688 / 0.690 | open on the I2' sink alone (pending, docs/attempts.md: the window between V_SD(M2') >= 4 UT at ff_hot and vg at ff_cold is a few mV); the rest closed |
+| RV4 | undershoot in mismatch up to 1.88 % at ss_hot | tail, and 20 mismatch samples at ss_hot (row undershoot_mismatch_ss_hot) and at tt (locked row) | nominal 0 / 0.28 / 0.15 / 0 / 0 %; 20 samples at ss_hot at most 0.33 %, at tt at most 0.10 % | closed: tau1's resistor doubled with half its capacitor and the gain scaled in the bridged-T (docs/failures.md 51, 60) |
+| RV5 | the baseline follows vdd; supply steps read as charge | supply bench: operating points at vdd -+ 20 mV, then +-20 mV steps with 10 ns edges; rows supply_dc, supply_inband | DC shift 0.37 / 0.37 / 0.35 / 0.39 / 0.36 V/V (0.42 in release 0.1); in band (largest change of out within 200 ns, four peaking times) 0.20 / 0.13 / 0.17 / 0.29 / 0.30 fC | open (pending, docs/attempts.md): the DC shift is the shaper's lift divider, kept because no level source but vdd fits sha's window at 1.08 V; the preamp's share was halved by splitting Mc's gate capacitor between vss and vdd |
 
-Other figures of the same signoff run that the level table and the plan's
-budgets ask for: ENC 143 / 125 / 160 / 124 / 171 e-; INL at 0 nA 0.54 /
-0.51 / 0.47 / 0.64 / 0.89 %, at 50 nA 0.30 / 0.19 / 0.38 / 0.20 / 0.67 %;
-undershoot 1.00 / 1.37 / 1.40 / 0.44 / 0.17 %; power 1.71 mW at tt; phase
-margin of the preamp 93 to 96 deg at 0.5 and 1 pF, of the shaper 71 to 79 deg,
-of fbbias's replica loop 88 deg at tt; Q of the shaper 0.706 at tt.
+## Review of the plan (DR1 to DR10)
 
-Shaper amplifier pole (budget <= 3 ns) and the preamp's open-loop gain
-(>= 60 dB): loop_shaper crosses over at 400 to 600 MHz; loop_preamp's loop
-gain at 1 kHz, a lower bound of the amplifier's open-loop gain, is 61.5 dB
-(ff_hot) to 67.5 dB (ff_cold) at 1 pF.
+| id | finding | run | figure (schematic, extracted core) | status |
+|---|---|---|---|---|
+| DR1 | vg below vss; the I2' sink drops out | margins bench (vg_v, the sink's margin, m2p_vsd_ut); decay; rf_spread | vg 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V (>= 0.10 V at every corner); the sink above V_DSsat at every corner, by 16.2 / 25.0 / 36.2 / 8.9 / 17.8 mV; rf_spread 1.72 | closed on its limits; the level table's 50 mV margin on vg is not reached (6 mV at ff_cold), and the sink's 20 mV (RV3) is open |
+| DR2 | pre out of headroom at 1.08 V, -40 C | tail (20 fC, 50 nA) and linearity at ss_cold | max pre 0.696 V at ss_cold, vdd - max(pre) 384 mV (>= 300, row pre_room); INL 0.54 % / 0.38 % at 0 / 50 nA | closed. in rests at 0.468 V at ss_cold, inside the level table's 0.48 V but not its 50 mV margin (raised for RV2) |
+| DR3 | va tracks in at one V_DS only | pulse at tt, vdd sweep; pulse at every corner | va - in -0.45 mV at tt; -0.42 / -0.45 / -0.47 mV and Rf 7.95 / 7.92 / 7.91 MOhm at 1.08 / 1.20 / 1.32 V (front-end designer's run of the same cut); at the five corners -0.45 / +0.85 / -0.33 / -0.52 / -1.73 mV; shin - in +0.31 / -0.40 / +1.22 / -0.90 / +0.94 mV | closed |
+| DR4 | a series R1 after M3 breaks the nonlinear pole-zero | linearity and tail at 0 and 50 nA; slope at 50 nA over 0 nA | no R1. INL <= 0.80 % (ff_cold, 0 nA); undershoot <= 0.28 %; linearity slope at 50 nA over 0 nA +4.8 / +3.5 / +4.4 / +4.4 / +6.3 %; the 100 nA stretch row (swing) 5.9 / 4.3 / 5.6 / 5.4 / 8.0 % | open: the review asks 1 %. A scratch run of the shaper's designer, an ideal shaper behind a preamp cut to the release 0.2 contract, gave +2.2 to 3.5 %, so the shaper's virtual ground is not the cause; the cause upstream is not found |
+| DR5 | shaper-side noise three times its allowance | noise at tt and ss_hot, ENC share of each leaf beside enc_e | ENC 156 / 136 / 172 / 139 / 175 e- (<= 200); shares at tt: shaper 108 (the two RT 52), preamp 84, fbcore 66, buffer 37, bias 10 e- | open on its budget: RT and lift ~82 e- at tt against 65 e- (lift sink 55 and its resistor 32, RT1 38, RT2 35 e-, shaper designer's noise run at tt). ENC is met at every corner; the stretch 150 e- is missed at tt, ss_hot and ff_hot |
+| DR6 | a PMOS follower shifts up while the pulse goes down | tail at every corner | NMOS source follower; min sha 0.334 / 0.320 / 0.345 / 0.325 / 0.342 V (row >= 0.30), min out 0.280 / 0.180 / 0.277 / 0.286 / 0.368 V (row >= 0.15) | closed; out's margin at ss_cold is 30 of 50 mV |
+| DR7 | the gain row over its limit by physics | pulse at every corner; gain_rise, gain_fall | 7.12 / 6.94 / 6.54 / 7.72 / 7.21 mV/fC; gain_rise 1.084, gain_fall 0.919 | closed on its goals. The preamp's open-loop gain is 51 / - / 50 / 53 / 48 dB (loop_preamp's low-frequency loop gain at 1 pF, front-end designer's runs), under the plan's 60 dB: at ff_hot pre rests at 0.296 V, room for one saturated sink only |
+| DR8 | undershoot_pct as first written measures the pulse | pytest on tests/cases/tail_1p5pct.dat; the planted fault M3 = 1 unit | the case reads 1.500 %; the fault (schematic and layout alike) reads 34.5 % at tt (front-end designer's run) and is caught by signoff's faults check | closed |
+| DR9 | peaking reaches 70 ns at ss_hot | pulse at every corner | tpeak 55.6 / 61.0 / 66.8 / 45.5 / 50.3 ns | closed on the row (35 to 70 ns); ss_hot is 1.8 ns over the review's 38..65 ns window |
+| DR10 | recovery from pre below in is slow | startup at every corner | 14.6 / 16.3 / 17.9 / 11.6 / 13.0 us (<= 20 us) | closed |
+
+Other figures of the same run: power 1.68 mW at tt; phase margin of the
+preamp 94 to 98 deg at 0.5 and 1 pF, of the shaper 79 to 84 deg, of fbbias's
+replica loop 90 to 91 deg; undershoot in 20 samples at tt at most 0.10 %.
+The core alone (`signoff run signoff/fbcore.toml`): DRC clean, LVS matched,
+core_ratio at most 6.1e-9 % (the row is 1 %; at DC with no mismatch it can
+only catch a wrong unit count, size or wire), and the kit's KLayout LVS deck
+matches (`make lvs-klayout`).
 
 ## The level table at tt and at ss_cold
 
-From the same signoff run (pulse bench's operating point at rest; tail bench,
-20 fC at 50 nA, for the extremes). The limits are the architecture's level
-table, each with its 50 mV margin.
+From the same run (pulse bench's operating point at rest; tail bench, 20 fC
+at 50 nA, for the extremes). The limits are the architecture's level table,
+each with its 50 mV margin.
 
 | node | tt rest | tt extreme | ss_cold rest | ss_cold extreme | limit at ss_cold (with margin) | at ss_cold |
 |---|---|---|---|---|---|---|
-| in | 0.314 V | - | 0.414 V | - | <= 0.48 V (0.43 V) | met with margin |
-| va - in, shin - in | +0.02, -0.18 mV | - | +1.19, +0.31 mV | - | within 2 mV | met |
-| vg | 0.172 V | - | 0.136 V | - | >= 0.10 V (0.15 V) | limit met, margin 36 of 50 mV |
-| pre | 0.314 V | max 0.527 V | 0.414 V | max 0.594 V | <= vdd - 0.30 = 0.78 V (0.73 V) | met with margin |
-| sha | 0.762 V | min 0.331 V | 0.723 V | min 0.303 V | rest <= 0.78 V (0.73 V); min >= 0.25 V (0.30 V) | met with margin, by 7 and 3 mV |
-| sho | 0.762 V | - | 0.723 V | - | - | - |
-| out | 0.495 V | min 0.276 V | 0.380 V | min 0.166 V | >= 0.15 V (0.20 V) | limit met, margin 16 of 50 mV |
+| in | 0.380 V | - | 0.468 V | - | <= 0.48 V (0.43 V) | limit met, margin 12 of 50 mV |
+| va - in, shin - in | -0.45, +0.31 mV | - | +0.85, -0.40 mV | - | within 2 mV | met |
+| vg | 0.138 V | - | 0.122 V | - | >= 0.10 V (0.15 V) | limit met, margin 22 of 50 mV |
+| pre | 0.380 V | max 0.639 V | 0.468 V | max 0.696 V | <= vdd - 0.30 = 0.78 V (0.73 V) | met with margin |
+| sha | 0.694 V | min 0.334 V | 0.677 V | min 0.320 V | rest <= 0.78 V (0.73 V); min >= 0.25 V (0.30 V) | met with margin |
+| sho | 0.694 V | - | 0.677 V | - | - | - |
+| out | 0.469 V | min 0.280 V | 0.366 V | min 0.180 V | >= 0.15 V (0.20 V) | limit met, margin 30 of 50 mV |
