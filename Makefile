@@ -48,7 +48,7 @@ dr3: gds
 	$(SIM) pulse --corner tt --at vdd=1.08,1.32
 	$(SIM) decay --corner tt --at vdd=1.08,1.32
 
-# the PNG plots in docs/ (needs matplotlib), from the last signoff run
+# the PNG plots in doc/ (needs matplotlib), from the last signoff run
 plots:
 	python3 scripts/plots.py
 
@@ -79,5 +79,5 @@ lvs-klayout: gds
 
 # the layout's PNG for the docs (generated; committed with its generator)
 layout-png: gds
-	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/fbcore.gds -rd out=docs/fbcore_layout.png \
+	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/fbcore.gds -rd out=doc/fbcore_layout.png \
 	    -rd rev=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)

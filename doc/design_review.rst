@@ -24,7 +24,7 @@ corners as rows of the project: sha_room_pulse (lowest sha with 20 fC at
 50 nA >= 0.30 V: 0.320 V at worst, ss_cold) and sha_room_rest (vdd - sha >=
 0.35 V: 403 mV at worst, ss_cold). The price is the supply: sha follows vdd
 at 0.35 to 0.39 V/V, over the 0.2 V/V that the review of release 0.1 (RV5)
-asks (docs/attempts.md).
+asks (Attempts on rows still unmet).
 
 2. The plan's gain figure misses the 10 % limit
 -----------------------------------------------

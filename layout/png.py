@@ -1,7 +1,7 @@
-"""Draws docs/fbcore_layout.png from the GDS that make gds builds (make
+"""Draws doc/fbcore_layout.png from the GDS that make gds builds (make
 layout-png runs it headless):
     klayout -zz -n sg13g2 -r layout/png.py -rd gds=build/gds/fbcore.gds \
-        -rd out=docs/fbcore_layout.png -rd rev=COMMIT
+        -rd out=doc/fbcore_layout.png -rd rev=COMMIT
 The PNG is generated: it carries a text chunk that says so, with the GDS and
 the commit it was drawn from, and this script prints the same."""
 import os
@@ -11,7 +11,7 @@ import zlib
 import pya
 
 GDS = globals().get("gds", "build/gds/fbcore.gds")
-OUT = globals().get("out", "docs/fbcore_layout.png")
+OUT = globals().get("out", "doc/fbcore_layout.png")
 REV = globals().get("rev", "unknown")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp")
 WIDTH = 1400

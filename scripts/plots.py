@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Generator of the plots in docs/ (make plots), from the waveforms that the
+"""Generator of the plots in doc/ (make plots), from the waveforms that the
 last `signoff run signoff/digqpre.toml` left in build/signoff/digqpre/spec.
 Every plot is of the leaves' schematics with fbcore's extracted layout (C
 only, release 0.2) and names the run folder it was drawn from.
 
-  docs/pulse.png      out after 5 fC at the five corners (pulse bench)
-  docs/linearity.png  out for 0..20 fC at tt, 0 and 50 nA (linearity bench)
-  docs/tail.png       out after 20 fC at 50 nA, 5 us, at the five corners (tail bench)
+  doc/pulse.png      out after 5 fC at the five corners (pulse bench)
+  doc/linearity.png  out for 0..20 fC at tt, 0 and 50 nA (linearity bench)
+  doc/tail.png       out after 20 fC at 50 nA, 5 us, at the five corners (tail bench)
 """
 import os
 import sys
@@ -52,7 +52,7 @@ def corners(bench, dat, xscale, xlabel, ylabel, title, png, relative=False, ylim
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join("docs", png))
+    fig.savefig(os.path.join("doc", png))
 
 
 def pulse():
@@ -80,13 +80,13 @@ def linearity():
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join("docs", "linearity.png"))
+    fig.savefig(os.path.join("doc", "linearity.png"))
 
 
 if __name__ == "__main__":
     if not os.path.isdir(RUN):
         sys.exit(f"plots.py: {RUN} is missing: run `signoff run signoff/digqpre.toml` first")
-    os.makedirs("docs", exist_ok=True)
+    os.makedirs("doc", exist_ok=True)
     pulse()
     tail()
     linearity()

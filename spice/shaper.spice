@@ -40,7 +40,7 @@
 * shin's corner spread; alpha > 1 adds -0.15 shin, which raises sha at ff (where the swing is largest)
 * against ss_hot (where XM3's ceiling is lowest). sha follows vdd at 0.35..0.39 V/V (op at vdd -+ 20 mV;
 * supply bench at out: 0.37 / 0.37 / 0.35 / 0.39 / 0.36 V/V, row supply_dc 0.2 not met): a vdd-free level
-* or one of 0.2 V/V does not fit the window (docs/failures.md, the fourth cut's attempts).
+* or one of 0.2 V/V does not fit the window (Design failures, the shaper's fourth cut).
 * tau1: rppd/MIM lowpass sha -> sho (half MIM, half NMOS gate, so that the gain does not follow the MIM
 * corner fully; design review of the plan, case 2).
 * Every mirror gate that reaches the signal is filtered (rppd + capacitor, anti-parallel start-up
@@ -123,7 +123,7 @@ XRdb  la vss vss rppd w=1u l=458.7u
 XRrep la lb vss rppd w=1u l=246.7u
 * master diode at I_L/4 (1.2..2.9 uA), one 4u/4u finger (W/L 1 per 1/4 of I_L, the density of XMl): moderate
 * inversion, so sha moves -3 mV (ss) and -23 mV (ff) from -40 to 85 C while XM3's ceiling falls ~50 mV; a
-* 4x wider master (weak inversion) raised sha 30..33 mV from ss_cold to ss_hot (docs/failures.md). Degenerated
+* 4x wider master (weak inversion) raised sha 30..33 mV from ss_cold to ss_hot (Design failures). Degenerated
 * by Rsr = 4 Rs.
 XMr   lb lb lsr vss sg13_lv_nmos w=4u l=4u ng=1
 XRsr  lsr vss vss rppd w=1u l=25.4u

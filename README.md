@@ -15,7 +15,7 @@ capacitor (C1) cancels the feedback pole, its nonlinearity included, straight
 into the shaper's virtual ground.
 
 This is release 0.2: every block is transistors; the review of release 0.1
-(RV1 to RV5) is answered at every corner where it could be (docs/review.md);
+(RV1 to RV5) is answered at every corner where it could be (doc/review.md);
 and the core, fbcore (M2, the 16 units of M3, the 100 units of M2' and their
 dummies), is drawn by layout/fbcore.py on the kit's PCells, DRC and LVS clean,
 and every row of the channel simulates its extraction. The model and the
@@ -50,7 +50,7 @@ datasheet come in release 0.3.
 Leaves, one subcircuit a file in spice/: bias, preamp, fbcore, fbbias,
 polezero, shaper, buffer; spice/digqpre.spice wires them with estimated wire
 loads between blocks. fbcore's layout is layout/fbcore.py (`make gds` writes
-build/gds/fbcore.gds; docs/fbcore_layout.png, made by `make layout-png`, shows
+build/gds/fbcore.gds; doc/fbcore_layout.png, made by `make layout-png`, shows
 it): M2 in the middle of a row of 17 units with 8 M3 units on each side and a
 dummy at each end, in one n-well tied to pre; M2' as 5 x 20 units in a ring of
 dummies, in its own n-well tied to va; substrate rings on the port vss.
@@ -85,8 +85,8 @@ LVS matched, core_ratio (M3's current over 16 times M2's, pre 5 to 200 mV
 above in, extracted) at most 6e-9 % against 1 %; the kit's KLayout LVS deck
 matches too (`make lvs-klayout`). Rows of the project that stay open, with
 their figures, are in signoff/pending (the I2' sink's saturation margin; the
-supply rows of RV5), each with its attempts in docs/attempts.md. The plots in
-docs/ (pulse.png, tail.png, linearity.png, drawn by scripts/plots.py from the
+supply rows of RV5), each with its attempts in doc/attempts.md. The plots in
+doc/ (pulse.png, tail.png, linearity.png, drawn by scripts/plots.py from the
 same run) are of the schematic leaves with the extracted core.
 
 ## Set up and run
@@ -112,9 +112,9 @@ that all that failed stands in signoff/pending, each row with its reason.
 
 ## Documents
 
-- docs/review.md: the design reviews' findings (RV1 to RV5, DR1 to DR10),
+- doc/review.md: the design reviews' findings (RV1 to RV5, DR1 to DR10),
   each with its run, figure and status.
-- docs/attempts.md: the attempts on each row still unmet.
-- docs/failures.md: design failures met, with cause and fix.
+- doc/attempts.md: the attempts on each row still unmet.
+- doc/failures.md: design failures met, with cause and fix.
 - doc/design_review.rst: cases from reviews of the plan that held.
 - benches/measure.py: the measurements (numpy, scipy); tests in tests/.

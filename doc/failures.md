@@ -54,7 +54,7 @@ the benches named; none is from an extracted layout.
     0.3 pF of input capacitance (W = 200 um). Kept at 0.09 pF: the lowest
     out is 0.158 V on the block bench, inside the 0.15 V limit but not with
     its 50 mV margin. In the channel (signoff run of release 0.1) the lowest
-    out at ss_cold is 0.166 V. Open on its margin (docs/review.md, DR6).
+    out at ss_cold is 0.166 V. Open on its margin (review table, DR6).
 13. **Buffer sink 40 mV from saturation.** Fix: the sink from 40u/4u to 80u/4u
     (54 mV).
 14. **Mirror noise in the buffer ~45 % of its noise power.** Fix: a

@@ -32,7 +32,7 @@ about 4.3 UT however deep in weak inversion (0.087 V at -40 C, 0.13 V at
    under V_DSsat at ff_hot (its V_GS 0.076 V) and I2' rises: Rf at ff_hot
    7.73 against 8.80 MOhm. A reference held at a V_DS of its own would need
    a level-shifting loop, and a long-L NMOS mirror whose drains sit far
-   apart errs by about 10 % (docs/failures.md, 55); not kept.
+   apart errs by about 10 % (Design failures, item 55); not kept.
 
 Best figure: 8.9 mV at ff_cold; the sink stays above V_DSsat at every corner
 (margins bench).
@@ -53,7 +53,7 @@ where the window needs the level low.
 1. Mc's gate capacitor in the preamp returned wholly to vdd (front-end
    designer): the preamp's own in-band charge doubled, 2.05 fC per 20 mV
    at tt against 0.93 fC with it to vss; kept split 1/3 to vdd, 2/3 to vss:
-   0.10 to 0.19 fC from the preamp alone (docs/failures.md, 39).
+   0.10 to 0.19 fC from the preamp alone (Design failures, item 39).
 2. The lift's master four times wider, in weak inversion, divider ratio
    0.39 (shaper designer): 0.33 V/V, but sha moved 33 mV between ss_cold
    and ss_hot: 0.647 V at ss_cold and 0.688 V at ff_cold, under their

@@ -15,11 +15,11 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
 | id | finding | run | figure (schematic, extracted core) | status |
 |---|---|---|---|---|
-| RV1 | above full scale the output folds back | overload bench: 5, 10, 20, 40, 60, 100, 150, 200 fC 10 us apart, then 5 fC 5 us after 200 fC; rows overload_monotonic, overload_recovery | largest fall of the peak 0 at every corner (200 fC reads 435 mV at tt against 131 mV for 20 fC); the 5 fC pulse after 200 fC within 0.030 / 0.023 / 0.023 / 0.044 / 0.047 %; largest V_SG of M2 and M3 0.88 / 0.91 / 0.84 / 0.98 / 0.76 V | closed by its run: the 2u x 4u unit (W/L 0.5) sinks 71 to 157 uA at 200 fC, within what the output stage gives, and pre never falls below in. The architecture's "M2 and M3 stay out of strong inversion" is not met above ~60 fC: a clamp that is off at pre - in = 0.32 V (20 fC on 50 nA) and on by 0.45 V is beyond a MOS's 70 to 90 mV per decade (front-end designer's analysis, docs/failures.md 31) |
+| RV1 | above full scale the output folds back | overload bench: 5, 10, 20, 40, 60, 100, 150, 200 fC 10 us apart, then 5 fC 5 us after 200 fC; rows overload_monotonic, overload_recovery | largest fall of the peak 0 at every corner (200 fC reads 435 mV at tt against 131 mV for 20 fC); the 5 fC pulse after 200 fC within 0.030 / 0.023 / 0.023 / 0.044 / 0.047 %; largest V_SG of M2 and M3 0.88 / 0.91 / 0.84 / 0.98 / 0.76 V | closed by its run: the 2u x 4u unit (W/L 0.5) sinks 71 to 157 uA at 200 fC, within what the output stage gives, and pre never falls below in. The architecture's "M2 and M3 stay out of strong inversion" is not met above ~60 fC: a clamp that is off at pre - in = 0.32 V (20 fC on 50 nA) and on by 0.45 V is beyond a MOS's 70 to 90 mV per decade (front-end designer's analysis, Design failures, item 31) |
 | RV2 | M2' out of saturation at ff_hot; Rf follows the threshold there | margins bench: m2p_vsd_ut, vg_v; decay; rows m2p_saturation, vg_level, rf_spread | V_SD(M2') 9.3 / 17.3 / 7.4 / 12.6 / 4.28 UT (0.84 UT at ff_hot in release 0.1); vg 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V; I2' from a sink of the reference's length; Rf 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm, rf_spread 1.72 (1.90 in release 0.1) | closed: M1's current density doubled (finger 2u x 0.4u, in up ~70 mV) and the unit cut to 2u x 4u. The I2' sink's own margin is open under RV3 |
-| RV3 | gain-setting devices under V_DSsat at rest at ff_hot | margins bench: V_DS - V_DSsat of every signal and mirror device at rest and through 20 fC at 0 and 50 nA (table in its run folder); row margin_min; shaper_q at every corner | least margin 16.2 / 25.0 / 22.8 / 8.9 / 17.8 mV: the I2' sink (fbbias XMsk1) at every corner but ss_hot, where it is the preamp's Mc; every other device >= 20 mV (release 0.1: -79 mV at ff_hot); Q 0.692 / 0.693 / 0.693 / 0.688 / 0.690 | open on the I2' sink alone (pending, docs/attempts.md: the window between V_SD(M2') >= 4 UT at ff_hot and vg at ff_cold is a few mV); the rest closed |
-| RV4 | undershoot in mismatch up to 1.88 % at ss_hot | tail, and 20 mismatch samples at ss_hot (row undershoot_mismatch_ss_hot) and at tt (locked row) | nominal 0 / 0.28 / 0.15 / 0 / 0 %; 20 samples at ss_hot at most 0.33 %, at tt at most 0.10 % | closed: tau1's resistor doubled with half its capacitor and the gain scaled in the bridged-T (docs/failures.md 51, 60) |
-| RV5 | the baseline follows vdd; supply steps read as charge | supply bench: operating points at vdd -+ 20 mV, then +-20 mV steps with 10 ns edges; rows supply_dc, supply_inband | DC shift 0.37 / 0.37 / 0.35 / 0.39 / 0.36 V/V (0.42 in release 0.1); in band (largest change of out within 200 ns, four peaking times) 0.20 / 0.13 / 0.17 / 0.29 / 0.30 fC | open (pending, docs/attempts.md): the DC shift is the shaper's lift divider, kept because no level source but vdd fits sha's window at 1.08 V; the preamp's share was halved by splitting Mc's gate capacitor between vss and vdd |
+| RV3 | gain-setting devices under V_DSsat at rest at ff_hot | margins bench: V_DS - V_DSsat of every signal and mirror device at rest and through 20 fC at 0 and 50 nA (table in its run folder); row margin_min; shaper_q at every corner | least margin 16.2 / 25.0 / 22.8 / 8.9 / 17.8 mV: the I2' sink (fbbias XMsk1) at every corner but ss_hot, where it is the preamp's Mc; every other device >= 20 mV (release 0.1: -79 mV at ff_hot); Q 0.692 / 0.693 / 0.693 / 0.688 / 0.690 | open on the I2' sink alone (pending, Attempts on rows still unmet: the window between V_SD(M2') >= 4 UT at ff_hot and vg at ff_cold is a few mV); the rest closed |
+| RV4 | undershoot in mismatch up to 1.88 % at ss_hot | tail, and 20 mismatch samples at ss_hot (row undershoot_mismatch_ss_hot) and at tt (locked row) | nominal 0 / 0.28 / 0.15 / 0 / 0 %; 20 samples at ss_hot at most 0.33 %, at tt at most 0.10 % | closed: tau1's resistor doubled with half its capacitor and the gain scaled in the bridged-T (Design failures, item 51, 60) |
+| RV5 | the baseline follows vdd; supply steps read as charge | supply bench: operating points at vdd -+ 20 mV, then +-20 mV steps with 10 ns edges; rows supply_dc, supply_inband | DC shift 0.37 / 0.37 / 0.35 / 0.39 / 0.36 V/V (0.42 in release 0.1); in band (largest change of out within 200 ns, four peaking times) 0.20 / 0.13 / 0.17 / 0.29 / 0.30 fC | open (pending, Attempts on rows still unmet): the DC shift is the shaper's lift divider, kept because no level source but vdd fits sha's window at 1.08 V; the preamp's share was halved by splitting Mc's gate capacitor between vss and vdd |
 
 ## Review of the plan (DR1 to DR10)
 
