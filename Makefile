@@ -1,6 +1,7 @@
 # digqpre: make sim (the main job), make test (what CI runs), make BENCH
 # (one bench at one corner: make tail CORNER=ss_cold); the drawn core:
-# make gds, make lvs-klayout, make layout-png.
+# make gds, make lvs-klayout, make layout-png. The datasheet: make enc_cdet,
+# then make datasheet (after a signoff run of both configurations).
 CONFIG  := signoff/digqpre.toml
 CORE    := signoff/fbcore.toml
 CORNER  ?= tt
@@ -9,7 +10,7 @@ BENCHES := pulse noise decay tail idle swing startup shaper_q loop_shaper loop_r
 	margins overload supply
 
 .PHONY: sim test pytest signoff signoff-core $(BENCHES) linearity loop_preamp dr3 plots \
-	gds lvs-klayout layout-png
+	datasheet enc_cdet gds lvs-klayout layout-png
 
 # the channel at tt with a 5 fC pulse: gain and peaking time, ENC, power
 # (every bench simulates the extracted core, so the GDS comes first)
@@ -51,6 +52,19 @@ dr3: gds
 # the PNG plots in doc/ (needs matplotlib), from the last signoff run
 plots:
 	python3 scripts/plots.py
+
+# the datasheet, doc/datasheet.md, with its plots, from the last signoff run
+# of both configurations (build/signoff/digqpre/, build/signoff/fbcore/) and
+# make enc_cdet's run. The datasheet is written even where a plot can't be
+# drawn (it says which and why); the target then fails.
+datasheet:
+	python3 scripts/plots.py; s=$$?; python3 scripts/datasheet.py && exit $$s
+
+# ENC against the detector capacitance at tt (0.5 .. 2 pF) for the datasheet:
+# the bench enc_cdet, which no row uses, then its plot doc/enc_cdet.png
+enc_cdet: gds
+	$(SIM) enc_cdet --corner tt -j 2
+	python3 scripts/plots.py enc_cdet
 
 # ---- the drawn core, fbcore (the architecture, Layout (release 0.2)) -------
 PDK_ROOT   ?= /opt/pdk

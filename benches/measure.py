@@ -313,11 +313,13 @@ def read_ascii_raw(path):
     return names, data
 
 
-def noise_shares(names, data, per_v):
-    """ENC share (e- rms) of each leaf of the channel and of the bridged-T
-    resistors, from the per-generator output noise spectra (V/sqrt(Hz)) of
-    ngspice's noise1 plot. A device's total is skipped where its generators
-    are listed; generators of one name are each counted."""
+def noise_spectra(names, data):
+    """Output noise power spectra (V^2/Hz) from the per-generator output
+    noise densities (V/sqrt(Hz)) of ngspice's noise1 plot: the frequencies,
+    the total, and the sum over each leaf of the channel (and over the
+    bridged-T resistors, "rt", which are also in the shaper's). A device's
+    total is skipped where its generators are listed; generators of one
+    name are each counted."""
     f = data[:, 0]
     if names[0] != "frequency":
         raise MeasureError("the noise rawfile does not start with frequency")
@@ -326,19 +328,28 @@ def noise_shares(names, data, per_v):
     total = None
     for i, n in enumerate(names):
         if n == "onoise_spectrum":
-            total = np.trapezoid(data[:, i] ** 2, f)
+            total = data[:, i] ** 2
         if not n.startswith("onoise_") or n == "onoise_spectrum":
             continue
         if any(m.startswith(n + "_") for m in listed):
             continue
         parts = n.split(".")
         key = LEAVES.get(parts[2], "bench") if len(parts) > 3 and parts[1] == "xdut" else "bench"
-        p = np.trapezoid(data[:, i] ** 2, f)
+        p = data[:, i] ** 2
         power[key] = power.get(key, 0.0) + p
         if key == "shaper" and parts[3].startswith("xrt"):
             power["rt"] = power.get("rt", 0.0) + p
     if total is None or not power:
         raise MeasureError("the noise rawfile holds no output noise spectra")
+    return f, total, power
+
+
+def noise_shares(names, data, per_v):
+    """ENC share (e- rms) of each leaf of the channel and of the bridged-T
+    resistors (noise_spectra, integrated over the sweep)."""
+    f, total_s, spectra = noise_spectra(names, data)
+    total = np.trapezoid(total_s, f)
+    power = {k: np.trapezoid(v, f) for k, v in spectra.items()}
     parts_sum = sum(v for k, v in power.items() if k != "rt")
     if abs(parts_sum / total - 1) > 0.02:
         raise MeasureError(f"the generators add up to {parts_sum / total:.3f} of the total output noise power")
@@ -555,9 +566,31 @@ def post_supply(d):
     return {"supply_fc": 1e3 * worst / mv_per_fc, "supply_mv": 1e3 * worst, "gain_mv_fc": mv_per_fc}
 
 
+def post_enc_cdet(d):
+    """ENC at each detector capacitance of the enc_cdet deck (the datasheet's
+    curve): the noise bench's method, per capacitance; the deck prints
+    cdet_pf_N and onoise_total_v_N and writes enc_cdet_N.dat."""
+    log = os.path.join(d, "run.log")
+    out = {}
+    for i in range(4):
+        pf = read_log_value(log, f"cdet_pf_{i}")
+        vn = read_log_value(log, f"onoise_total_v_{i}")
+        if not vn > 0:
+            raise MeasureError(f"integrated output noise {vn} V at {pf:g} pF")
+        w = read_wrdata(os.path.join(d, f"enc_cdet_{i}.dat"))
+        (te, step), = injection_edges(w["time"], w["v(src)"])
+        q = charge_of_step(step)
+        _, peak, _ = negative_pulse(w["time"], w["v(out)"], te, window=1e-6)
+        tag = f"{pf:g}pf".replace(".", "p")
+        out[f"enc_{tag}_e"] = vn / (peak / (q / QE))
+        out[f"gain_{tag}_mv_fc"] = 1e3 * peak / (q * 1e15)
+    return out
+
+
 POSTS = {"overload": post_overload, "supply": post_supply, "pulse": post_pulse, "noise": post_noise, "decay": post_decay,
          "linearity": post_linearity, "tail": post_tail, "swing": post_swing,
-         "startup": post_startup, "shaper_q": post_shaper_q}
+         "startup": post_startup, "shaper_q": post_shaper_q,
+         "enc_cdet": post_enc_cdet}
 
 
 def main(argv):
