@@ -249,6 +249,64 @@ def test_noise_shares_of_white_generators(tmp_path):
     assert shares["enc_shaper_e"] == pytest.approx(math.sqrt(b * b + c * c) * 1e3, rel=1e-9)
 
 
+def test_noise_spectra_by_leaf(tmp_path):
+    # the spectra that the datasheet's noise plot draws: per leaf, in V^2/Hz
+    f = np.linspace(0, 1e6, 11)
+    names = ["frequency", "onoise_spectrum",
+             "onoise_n.xdut.xpre.xm1.nsg13_lv_nmos_idid",
+             "onoise_n.xdut.xbuf.xmsf.nsg13_lv_nmos_idid"]
+    rows = [[x, 5e-9, 3e-9, 4e-9] for x in f]
+    write_raw(tmp_path / "n.raw", names, rows)
+    nm, data = m.read_ascii_raw(str(tmp_path / "n.raw"))
+    freq, total, leaves = m.noise_spectra(nm, data)
+    assert np.allclose(total, 25e-18)
+    assert np.allclose(leaves["preamp"], 9e-18)
+    assert np.allclose(leaves["buffer"], 16e-18)
+
+
+def write_pulse(path, peak_v, dv=-0.1, t_edge=2e-6):
+    # a negative pulse of known peak on a flat baseline, after a source step of dv
+    t = np.linspace(0, 3.2e-6, 3201)
+    src = step_source(t, t_edge, dv)
+    x = np.clip(t - t_edge, 0, None) / 50e-9
+    out = 0.47 - peak_v * x * np.exp(1 - x)
+    with open(path, "w") as f:
+        f.write("time v(src) v(out)\n")
+        for row in zip(t, src, out):
+            f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def test_post_enc_cdet_on_known_pulses(tmp_path):
+    # ENC = integrated output noise / output per electron, at each capacitance
+    pfs, peaks, vns = [0.5, 1, 1.5, 2], [0.040, 0.036, 0.034, 0.030], [1e-4, 2e-4, 3e-4, 4e-4]
+    with open(tmp_path / "run.log", "w") as f:
+        for i, (pf, vn) in enumerate(zip(pfs, vns)):
+            f.write(f"cdet_pf_{i} = {pf}\nonoise_total_v_{i} = {vn}\n")
+    for i, pk in enumerate(peaks):
+        write_pulse(tmp_path / f"enc_cdet_{i}.dat", pk)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "enc_cdet"],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    got = dict((k.strip(), float(v)) for k, v in (l.split("=") for l in r.stdout.splitlines()))
+    q_e = 50e-15 * 0.1 / m.QE
+    for pf, pk, vn in zip(pfs, peaks, vns):
+        tag = f"{pf:g}pf".replace(".", "p")
+        assert got[f"enc_{tag}_e"] == pytest.approx(vn / (pk / q_e), rel=1e-3)
+        assert got[f"gain_{tag}_mv_fc"] == pytest.approx(1e3 * pk / 5, rel=1e-3)
+
+
+def test_post_enc_cdet_needs_every_capacitance(tmp_path):
+    with open(tmp_path / "run.log", "w") as f:
+        f.write("cdet_pf_0 = 0.5\nonoise_total_v_0 = 1e-4\n")
+    write_pulse(tmp_path / "enc_cdet_0.dat", 0.04)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "enc_cdet"],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "cdet_pf_1" in r.stderr
+    assert "=" not in r.stdout
+
 def test_noise_shares_must_add_up(tmp_path):
     f = np.linspace(0, 1e6, 11)
     names = ["frequency", "onoise_spectrum", "onoise_n.xdut.xpre.xm1.nsg13_lv_nmos_idid"]
