@@ -429,7 +429,7 @@ class Sheet:
                 ("out", "output", f"baseline at rest; the pulse is negative-going from it: {fmt(self.row_tt('gain_tt'))} "
                  f"mV/fC at tt, {span(gains)} mV/fC over the corners; drives the ADC's sampling capacitor"),
                 ("iref", "input", f"reference current pushed into the pin from vdd ({', '.join(eng(v, 'A') for v in iref)} "
-                 "in every bench); sets every bias current and I2'")):
+                 "in the run's decks); sets every bias current and I2'")):
             vals = [lv[c][pin] for c in rf.CORNERS]
             rows.append([pin, direction, f"{fmt(lv['tt'][pin])} V at tt; {span(vals)} V", meaning])
         rows.append(["vdd", "supply", f"{span(vdds)} V", "the corners' supply"])
@@ -475,7 +475,8 @@ class Sheet:
         vdds = [float(c["vdd"]) for c in cs]
         temps = [float(c["temp"]) for c in cs]
         cdet = self.deck_values(r"^Cdet\s+in\s+0\s+(\S+)")
-        at_cdet = sorted({x for r in self.ch_cfg["spec"] for x in (r.get("at", {}).get("cdet") or [])})
+        at_rows = {r["name"]: r["at"]["cdet"] for r in self.ch_cfg["spec"] if "cdet" in r.get("at", {})}
+        at_cdet = sorted({float(x) for v in at_rows.values() for x in v})
         leak = self.deck_benches(r"^Ileak\s+in\s+0\s+(\S+)")
         for v, b in self.deck_benches(r"^\s*alter\s+ileak\s+dc\s*=\s*(\S+)").items():
             leak.setdefault(v, []).extend(x for x in b if x not in leak.get(v, []))
@@ -493,14 +494,14 @@ class Sheet:
         rows = [
             ["supply vdd", f"{span(vdds)} V", "the corners of the specification (below)"],
             ["temperature", f"{span(temps)} C", "the corners"],
-            ["detector capacitance", cd + enc_cd, "Cdet of every bench (ideal C); the stability row runs at "
-             + ", ".join(eng(x, "F") for x in at_cdet)],
+            ["detector capacitance", cd + enc_cd, "Cdet, a plain capacitor, in the run's decks; " + "; ".join(
+                f"row {n} runs at " + ", ".join(eng(float(x), "F") for x in v) for n, v in at_rows.items())],
             ["detector leakage", ", ".join(eng(x, "A") for x in sorted(leak)),
              "Ileak, pulling current out of in: " + "; ".join(
                  f"{eng(x, 'A')} in {', '.join(sorted(leak[x]))}" for x in sorted(leak))],
-            ["reference current", ", ".join(eng(x, "A") for x in iref), "into iref, from vdd"],
+            ["reference current", ", ".join(eng(x, "A") for x in iref), "into iref, from vdd, in the run's decks"],
             ["load at out", f"cap_cmim {', '.join(eng(x, 'm') for x in load)} x {', '.join(eng(x, 'm') for x in load_l)}",
-             "the ADC's sampling capacitor, in every bench"],
+             "the ADC's sampling capacitor, in the run's decks"],
         ]
         return (["## Operating conditions", ""] + table(["condition", "value", "in the runs"], rows) +
                 ["", "Corners of every row (process of the MOS, supply, temperature, resistor and capacitor corners):", ""]

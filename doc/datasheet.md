@@ -23,7 +23,7 @@ Levels at rest from the pulse bench's operating point at each corner (schematic 
 |---|---|---|---|
 | in | input | 0.38 V at tt; 0.296 .. 0.468 V | detector node, a virtual ground at the input NMOS's V_GS; collected electrons and the detector's leakage pull charge out of it (pre rises) |
 | out | output | 0.469 V at tt; 0.366 .. 0.558 V | baseline at rest; the pulse is negative-going from it: 7.12 mV/fC at tt, 6.54 .. 7.72 mV/fC over the corners; drives the ADC's sampling capacitor |
-| iref | input | 0.639 V at tt; 0.522 .. 0.761 V | reference current pushed into the pin from vdd (10 uA in every bench); sets every bias current and I2' |
+| iref | input | 0.639 V at tt; 0.522 .. 0.761 V | reference current pushed into the pin from vdd (10 uA in the run's decks); sets every bias current and I2' |
 | vdd | supply | 1.08 .. 1.32 V | the corners' supply |
 | vss | ground | 0 V | ground and substrate |
 
@@ -33,10 +33,10 @@ Levels at rest from the pulse bench's operating point at each corner (schematic 
 |---|---|---|
 | supply vdd | 1.08 .. 1.32 V | the corners of the specification (below) |
 | temperature | -40 .. 85 C | the corners |
-| detector capacitance | 500 fF, 1 pF; 0.5, 1, 1.5, 2 pF in the ENC curve (make enc_cdet, tt) | Cdet of every bench (ideal C); the stability row runs at 500 fF, 1 pF |
+| detector capacitance | 500 fF, 1 pF; 0.5, 1, 1.5, 2 pF in the ENC curve (make enc_cdet, tt) | Cdet, a plain capacitor, in the run's decks; row pm_preamp runs at 500 fF, 1 pF |
 | detector leakage | 0 A, 50 nA, 100 nA | Ileak, pulling current out of in: 0 A in decay, idle, linearity, noise, overload, pulse, shaper_q, startup, supply, swing; 50 nA in linearity, tail; 100 nA in swing |
-| reference current | 10 uA | into iref, from vdd |
-| load at out | cap_cmim 25.8 um x 25.8 um | the ADC's sampling capacitor, in every bench |
+| reference current | 10 uA | into iref, from vdd, in the run's decks |
+| load at out | cap_cmim 25.8 um x 25.8 um | the ADC's sampling capacitor, in the run's decks |
 
 Corners of every row (process of the MOS, supply, temperature, resistor and capacitor corners):
 
