@@ -55,8 +55,6 @@ def fmt(v):
     a = abs(v)
     if 100 <= a < 1e5:
         return f"{v:.0f}"
-    if 1e-3 <= a < 100:
-        return f"{v:.3g}"
     return f"{v:.3g}"
 
 
@@ -259,7 +257,7 @@ class Sheet:
             raise SheetError(f"row {row['name']}: values.csv says layout, the run folders {lab}")
         return f"model against transistors ({lab})" if bench == "model" else lab
 
-    def rows(self, cfg, run_dir, vals, status, locked_file):
+    def rows(self, cfg, run_dir, vals, status):
         out = []
         for row in cfg["spec"]:
             name = row["name"]
@@ -510,9 +508,9 @@ class Sheet:
     def performance(self):
         head = ["row", "what", "limit from", "limit", "least", "typical (tt)", "greatest", "unit", "over",
                 "from", "status"]
-        ch = self.rows(self.ch_cfg, rf.CHANNEL, self.ch_vals, self.ch_status, CH_CONFIG)
+        ch = self.rows(self.ch_cfg, rf.CHANNEL, self.ch_vals, self.ch_status)
         goals = self.goal_rows()
-        core = self.rows(self.core_cfg, rf.CORE, self.core_vals, self.core_status, CORE_CONFIG)
+        core = self.rows(self.core_cfg, rf.CORE, self.core_vals, self.core_status)
         checks = []
         for name in ("drc", "lvs", "pex"):
             c = self.core_rep["checks"].get(name)
@@ -748,8 +746,8 @@ def main():
     try:
         Sheet().write()
     except (SheetError, rf.RunFileError, KeyError, ValueError, OSError) as exc:
-        print(f"datasheet.py: FAIL: {type(exc).__name__ + ': ' if isinstance(exc, KeyError) else ''}{exc}",
-              file=sys.stderr)
+        what = f"missing key {exc}" if isinstance(exc, KeyError) else str(exc)
+        print(f"datasheet.py: FAIL: {what}", file=sys.stderr)
         return 1
     print(f"datasheet.py: wrote {OUT}")
     return 0
