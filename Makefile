@@ -9,7 +9,7 @@ BENCHES := pulse noise decay tail idle swing startup shaper_q loop_shaper loop_r
 	margins overload supply
 
 .PHONY: sim test pytest signoff signoff-core $(BENCHES) linearity loop_preamp dr3 plots \
-	gds lvs-klayout layout-png
+	gds lvs-klayout layout-png model-params model-transfer model-train
 
 # the channel at tt with a 5 fC pulse: gain and peaking time, ENC, power
 # (every bench simulates the extracted core, so the GDS comes first)
@@ -81,3 +81,30 @@ lvs-klayout: gds
 layout-png: gds
 	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/fbcore.gds -rd out=doc/fbcore_layout.png \
 	    -rd rev=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+# ---- the model (release 0.3): long records on model/digqpre.sv in Icarus ---
+# Parameters from the model bench at $(CORNER): `signoff sim ... model` writes
+# model.params into its run folder, which the records read; PARAMS=FILE runs
+# them on a file of one's own instead (e.g. tests/cases/model_tt.params, a
+# hand-written test case). Records go to build/records/ (model/records.py);
+# each run takes at most two vvp processes.
+MODEL_RUN    := build/signoff/digqpre.sim.model/spec/model/$(CORNER)
+MODEL_PARAMS := $(if $(PARAMS),$(PARAMS),$(MODEL_RUN)/model.params)
+MODEL_SOURCE := $(if $(PARAMS),$(PARAMS) (PARAMS= on the make line),the model bench at $(CORNER): $(SIM) model --corner $(CORNER) -j 1 ($(MODEL_RUN)))
+
+# the model bench's block simulations at $(CORNER), unless PARAMS is given
+model-params:
+ifeq ($(PARAMS),)
+	$(MAKE) gds
+	$(SIM) model --corner $(CORNER) -j 1
+endif
+	@test -f $(MODEL_PARAMS) || { echo "model-params: FAIL: no parameter file $(MODEL_PARAMS)"; exit 1; }
+
+# the peak at out over 0..200 fC in 2 fC steps, at 0 and 50 nA
+model-transfer: model-params
+	python3 model/records.py transfer --params $(MODEL_PARAMS) --corner $(CORNER) --source "$(MODEL_SOURCE)"
+
+# a 1 MHz Poisson train of 10,000 events of 5 fC (fixed seeds), at 0 and 50 nA:
+# baseline shift, spread of the isolated peaks, piled-up fraction
+model-train: model-params
+	python3 model/records.py train --params $(MODEL_PARAMS) --corner $(CORNER) --source "$(MODEL_SOURCE)"

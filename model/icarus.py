@@ -40,6 +40,14 @@ class ModelError(RuntimeError):
     """The model could not be run or its output can't be read."""
 
 
+def _num(x):
+    """A number as vvp reads it (also numpy's floats, whose repr is not one)."""
+    x = float(x)
+    if not np.isfinite(x):
+        raise ModelError(f"not a finite number: {x!r}")
+    return f"{x:.17g}"
+
+
 def _plusarg_path(path):
     path = os.path.abspath(path)
     if re.search(r"\s", path):
@@ -72,7 +80,7 @@ def compile_model(workdir, dt=DT):
     vvp = os.path.join(workdir, "digqpre.vvp")
     if os.path.exists(vvp):
         os.remove(vvp)
-    _run(["iverilog", "-g2012", f"-Ptb_digqpre.DT={dt!r}", "-o", vvp] + SOURCES, workdir)
+    _run(["iverilog", "-g2012", f"-Ptb_digqpre.DT={_num(dt)}", "-o", vvp] + SOURCES, workdir)
     return vvp
 
 
@@ -99,7 +107,7 @@ def run_model(params_path, events, ileak, tstop, workdir, noise=False, seed=1, d
     if int(decim) != decim or decim < 1:
         raise ModelError(f"decim must be a whole number >= 1, not {decim!r}")
     if not (tstop > 0):
-        raise ModelError(f"tstop must be > 0, not {tstop!r}")
+        raise ModelError(f"tstop must be > 0, not {_num(tstop)}")
     workdir = os.path.abspath(workdir)
     vvp = compile_model(workdir, dt)
     evpath = os.path.join(workdir, "events.txt")
@@ -110,12 +118,12 @@ def run_model(params_path, events, ileak, tstop, workdir, noise=False, seed=1, d
         if os.path.exists(p):
             os.remove(p)
     cmd = ["vvp", "-n", vvp, f"+params={_plusarg_path(params_path)}", f"+events={evpath}",
-           f"+ileak={ileak!r}", f"+tleak={tleak!r}", f"+tstop={tstop!r}",
+           f"+ileak={_num(ileak)}", f"+tleak={_num(tleak)}", f"+tstop={_num(tstop)}",
            f"+noise={1 if noise else 0}", f"+seed={int(seed)}", f"+decim={int(decim)}"]
     if wave:
         cmd.append(f"+wave={wpath}")
     if records is not None:
-        cmd += [f"+rec={rpath}", f"+recwin={records!r}", f"+recsamp={recsamp!r}"]
+        cmd += [f"+rec={rpath}", f"+recwin={_num(records)}", f"+recsamp={_num(recsamp)}"]
     log = _run(cmd, workdir)
     if "tb_digqpre: done at" not in log:
         raise ModelError(f"vvp ended before the end of the run:\n{log.strip()}")
