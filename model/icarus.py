@@ -6,7 +6,9 @@ interface of the model, Runner); benches/model.py and the tests import it.
 It compiles model/digqpre.sv and model/tb_digqpre.sv with `iverilog -g2012`
 into workdir on every call (no cache), runs vvp there and reads the
 waveform. Any failure raises ModelError: a tool that is missing, a non-zero
-exit, a FATAL or ERROR line in vvp's output, a missing or short output file.
+exit, a FATAL, ERROR or WARNING line in the tools' output (vvp reads a
+plusarg value it can't parse as 0 and only warns), a missing or short
+output file.
 
 vvp of Icarus 13 exits with status 1 on $fatal (checked on this machine);
 the runner also fails on a "FATAL" line in case a build of vvp does not.
@@ -65,7 +67,9 @@ def _run(cmd, cwd):
         f.write(" ".join(cmd) + "\n" + text)
     if res.returncode != 0:
         raise ModelError(f"{cmd[0]} exited with {res.returncode}:\n{text.strip()}")
-    bad = [ln for ln in text.splitlines() if re.search(r"\bFATAL\b|\bERROR\b", ln)]
+    # vvp reads a plusarg value it can't parse as 0 and only warns: any
+    # warning fails the run as an error does
+    bad = [ln for ln in text.splitlines() if re.search(r"\b(FATAL|ERROR|WARNING)\b|\b[Ww]arning:", ln)]
     if bad:
         raise ModelError(f"{cmd[0]} reported:\n" + "\n".join(bad))
     return text

@@ -67,7 +67,9 @@ TRAIN_DEFINITIONS = f"""\
 - Disturbed: an event whose peak is off P1 by more than {DISTURBED_PCT:g} % (about 4 x the
   noise's own spread at {TRAIN_Q*1e15:g} fC and ENC ~150 e-; counted over all events).
 - Baseline shift: the mean of base over the isolated events less out's quiet level at the
-  same leakage (no events, noise off), in mV and as charge (over P1 per {TRAIN_Q*1e15:g} fC).
+  same leakage (no events, noise off), in mV and as charge (over P1 per {TRAIN_Q*1e15:g} fC);
+  negative: below the quiet level, the pulse's direction. For comparison, slow_path: the mean
+  that the pole-zero's slow path gives at DC, -gbuf rsh (kdc(I) - k) Q rate (0 when kdc = k).
   Leakage shift: the quiet level less out0 (= gbuf rsh kdc(I) I by the model's equations).
 - Mean shift: out averaged over every step of the run less the quiet level: it holds the
   pulses' own area, as the shaper is DC-coupled.
@@ -86,6 +88,15 @@ def read_params(path):
             if w and not w[0].startswith("#"):
                 p[w[0]] = float(w[1])
     return p
+
+
+def kdc_of(P, i):
+    """kdc(I) as the interface interpolates it (for the slow path's figure)."""
+    if i <= 0:
+        return P["kdc0"]
+    if i < 50e-9:
+        return P["kdc0"] + (P["kdc50"] - P["kdc0"]) * i / 50e-9
+    return max(0.0, P["kdc50"] + (P["kdc100"] - P["kdc50"]) * (i - 50e-9) / 50e-9)
 
 
 def git_rev():
@@ -273,6 +284,8 @@ def cmd_train(args):
             (f"base_shift_{tag}_mv", d["base_shift"] * 1e3),
             (f"base_shift_{tag}_fc", d["base_shift"] / d["p1"] * TRAIN_Q * 1e15),
             (f"mean_shift_{tag}_mv", d["mean_shift"] * 1e3),
+            (f"slow_path_{tag}_mv", -1e3 * P["gbuf"] * P["rsh"] * (kdc_of(P, d["il"]) - P["k"]) * TRAIN_Q
+             * (d["n"] - 1) / d["span"]),
         ]
     for name, v in figures:
         print(f"{name} = {v:.6g}")

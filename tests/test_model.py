@@ -410,3 +410,12 @@ def test_bench_checks_event_order(tmp_path):
                          cwd=str(tmp_path), capture_output=True, text=True)
     assert res.returncode != 0
     assert "before the one above" in res.stdout + res.stderr
+
+
+def test_unreadable_plusarg_raises(tmp_path):
+    """vvp takes a plusarg value it can't read as 0 and only warns: the runner
+    fails on the warning (here +ileak=abc would otherwise run at 0 nA)."""
+    vvp = compile_model(str(tmp_path))
+    from icarus import _run
+    with pytest.raises(ModelError, match="WARNING|[Ww]arning"):
+        _run(["vvp", "-n", vvp, f"+params={case('tt')}", "+ileak=abc", "+tstop=1e-7"], str(tmp_path))
