@@ -143,6 +143,10 @@ Cinj in inj 50f
 Rsrc inj src 50
 Vsrc src 0 PWL(0 0 {te:.4g} 0 {te1:.6g} {step:.6g})
 .control
+* kdc: the DC transfer from the leakage into shin, from operating points
+* 1 nA apart around 0, 50 and 100 nA
+{ops}
+alter ileak dc = 0
 save v(src) v(pre) i(vshin)
 set wr_singlescale
 set wr_vecnames
@@ -320,38 +324,53 @@ def decay_fit(r, tpre, lo=0.3, hi=0.8):
     return tau, math.exp(icpt)
 
 
-def slow_charges(r, tpre, cf=None):
-    """kdc (total charge into shin over the charge) and, with cf, k (fast
-    charge over the charge), from q at t1 = edge + 10 tpre and at t2, where
-    pre is down to 5 % of its top: q(t) = kdc Q - (kdc - k) cf dv(t)."""
-    t, dv, q, te = r["t"], r["dv"], r["q"], r["te"]
-    t1 = te + 10 * tpre
-    late = np.nonzero((t > r["tpk"]) & (dv <= 0.05 * r["top"]))[0]
-    if len(late) == 0:
-        raise BenchError("pre does not fall to 5 % of its step within the record")
-    t2 = t[late[0]]
-    if not t2 > t1 + 5 * tpre:
-        raise BenchError("pre's decay is too fast to part the slow charge from the fast one")
-    v1, v2 = np.interp(t1, t, dv), np.interp(t2, t, dv)
-    q1, q2 = np.interp(t1, t, q), np.interp(t2, t, q)
-    kdc = (q2 + v2 * (q2 - q1) / (v1 - v2)) / r["qin"]
-    k = None if cf is None else kdc - (q2 - q1) / (cf * (v1 - v2))
-    return kdc, k
+def fast_charge(r, tpre, cf, kdc):
+    """k, the fast charge into shin over the charge: ten tpre after the edge
+    the rise is over, and the model gives q(t1) = k cf dv(t1) + kdc (Q - cf
+    dv(t1)), the second term being the charge that the feedback has taken
+    back by then (a few % of Q at 0 nA)."""
+    t, dv, q = r["t"], r["dv"], r["q"]
+    t1 = r["te"] + 10 * tpre
+    v1, q1 = np.interp(t1, t, dv), np.interp(t1, t, q)
+    if not v1 > 0.5 * r["top"]:
+        raise BenchError("pre has lost half its step ten tpre after the edge: no fast charge to part")
+    return (q1 - kdc * (r["qin"] - cf * v1)) / (cf * v1)
 
 
-def preamp_params(d):
+def dc_transfer(log, tag):
+    """kdc at a leakage: d I(shin) / d I(leak) from the operating points
+    0.5 nA below and above it (a charge's total into shin over the charge is
+    this DC transfer)."""
+    lo, hi = echo_value(log, f"op_ish_{tag}_lo"), echo_value(log, f"op_ish_{tag}_hi")
+    return (hi - lo) / 1e-9
+
+
+def preamp_params(d, log):
     r0 = preamp_record(os.path.join(d, "pre0.dat"))
     tpre = r0["rise"] / 2.2
     tau0, a0 = decay_fit(r0, tpre)
     cf = r0["qin"] / (a0 * (1 - tpre / tau0))
-    kdc0, k = slow_charges(r0, tpre, cf)
-    out = {"cf": cf, "k": k, "tpre": tpre, "rf0": tau0 / cf, "kdc0": kdc0}
+    out = {"cf": cf, "tpre": tpre, "rf0": tau0 / cf}
+    for tag in ("0", "50", "100"):
+        out["kdc" + tag] = dc_transfer(log, tag)
+    out["k"] = fast_charge(r0, tpre, cf, out["kdc0"])
     for tag in ("50", "100"):
-        r = preamp_record(os.path.join(d, f"pre{tag}.dat"))
-        tau, _ = decay_fit(r, tpre)
+        tau, _ = decay_fit(preamp_record(os.path.join(d, f"pre{tag}.dat")), tpre)
         out["rf" + tag] = tau / cf
-        out["kdc" + tag] = slow_charges(r, tpre)[0]
     return out
+
+
+def dc_ops():
+    """Control lines: operating points 0.5 nA either side of 0, 50, 100 nA,
+    each printing the current into shin."""
+    lines = []
+    for tag, il in (("0", 0.0), ("50", 50e-9), ("100", 100e-9)):
+        for side, di in (("lo", -0.5e-9), ("hi", 0.5e-9)):
+            # print, not echo: print gives numdgt's ten digits, which the
+            # difference of two currents of ~1.6 uA needs
+            lines += [f"alter ileak dc = {il + di:.6g}", "op", f"let op_ish_{tag}_{side} = i(vshin)",
+                      f"print op_ish_{tag}_{side}"]
+    return "\n".join(lines)
 
 
 def shaper_params(d):
@@ -475,10 +494,10 @@ def main():
                 f.write(DECK_PREAMP.format(block="a: the preamp, a small charge at 0, 50, 100 nA",
                                            loads=wire_loads(top, {"in", "pre", "va", "vg", "ib_pre", "ib_fb"}),
                                            shin0=res["b"]["_shin0"], te=T_EDGE_A, te1=T_EDGE_A + 1e-9,
-                                           step=-QS / CINJ, tstop0=T_EDGE_A + 6e-6,
-                                           tstop1=T_EDGE_A + 1.5e-6, **fmt))
-            run_ngspice(d, "preamp.sp", "preamp.log")
-            return preamp_params(d)
+                                           step=-QS / CINJ, tstop0=T_EDGE_A + 3e-6,
+                                           tstop1=T_EDGE_A + 1e-6, ops=dc_ops(), **fmt))
+            log = run_ngspice(d, "preamp.sp", "preamp.log")
+            return preamp_params(d, log)
 
         def block_c(res):
             with open(os.path.join(d, "buffer.sp"), "w") as f:
