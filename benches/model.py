@@ -18,7 +18,10 @@ simulation uses the 10 fC channel runs that the model is compared with.
 a. preamp: bias, preamp, fbcore, fbbias, polezero, 1 pF detector; shin held
    at the shaper's input level (b's operating point) by a source whose
    current is the current into shin. A small charge QS at 0, 50, 100 nA:
-     tpre = pre's 10-90 % rise / 2.2 (0 nA);
+     tpre = pre's 10-90 % rise / 2.2 (0 nA), made exact for the model's
+            equations: the one pole whose response to the 1 ns edge, with
+            the decay tau, rises 10-90 % as pre did (the decay lowers the
+            top, so the plain ratio comes ~6 % short);
      tau  = pre's decay, a log-linear fit over the tail from 80 % to 30 % of
             its top, past five tpre;
      cf   = QS / pre's step, the step being the tail's fit back at the edge
@@ -302,6 +305,35 @@ def preamp_record(path, tpre_guess=None):
             "rise": t9010, "top": top, "tpk": tpk}
 
 
+def rise_of_model(tpre, tau, width=1e-9):
+    """10-90 % rise (to its top) of pre in the model's own equations: a
+    rectangle of the given width through one pole tpre into the feedback's
+    decay tau (closed form of the step response, H(t - 0) - H(t - width))."""
+    def step(x):
+        x = np.maximum(x, 0.0)
+        return (tau * (1 - np.exp(-x / tau)) - tpre * (1 - np.exp(-x / tpre))) * tau / (tau - tpre)
+
+    t = np.arange(0.0, 30 * tpre + width, tpre / 400)
+    v = step(t) - step(t - width)
+    k = int(np.argmax(v))
+    rise = v[:k + 1]
+    t10 = np.interp(0.1 * v[k], rise, t[:k + 1])
+    t90 = np.interp(0.9 * v[k], rise, t[:k + 1])
+    return t90 - t10
+
+
+def tpre_of_rise(rise, tau):
+    """The one pole tpre whose response in the model's equations rises as
+    pre did: rise / 2.2 corrected for the 1 ns edge and for the decay during
+    the rise (which lowers the top, so that the plain ratio comes ~6 % short
+    at 0 nA)."""
+    f = lambda tp: rise_of_model(tp, tau) - rise  # noqa: E731
+    lo, hi = 0.2 * rise / 2.2, min(3.0 * rise / 2.2, 0.2 * tau)
+    if not f(lo) < 0 < f(hi):
+        raise BenchError(f"no one pole rises 10-90 % in {1e9 * rise:.3g} ns with a decay of {1e9 * tau:.3g} ns")
+    return optimize.brentq(f, lo, hi, xtol=1e-14)
+
+
 def decay_fit(r, tpre, lo=0.3, hi=0.8):
     """tau and the step extrapolated to the edge, from a log-linear fit of
     pre's tail between hi and lo of its top, from five tpre past its top."""
@@ -348,6 +380,9 @@ def dc_transfer(log, tag):
 def preamp_params(d, log):
     r0 = preamp_record(os.path.join(d, "pre0.dat"))
     tpre = r0["rise"] / 2.2
+    for _ in range(3):               # tau's window starts five tpre after the top
+        tau0, a0 = decay_fit(r0, tpre)
+        tpre = tpre_of_rise(r0["rise"], tau0)
     tau0, a0 = decay_fit(r0, tpre)
     cf = r0["qin"] / (a0 * (1 - tpre / tau0))
     out = {"cf": cf, "tpre": tpre, "rf0": tau0 / cf}
@@ -431,8 +466,8 @@ def channel_peak(path):
     (te, step), = injection_edges(w["time"], w["v(src)"])
     if abs(CINJ * abs(step) - Q10) > 1e-3 * Q10:
         raise BenchError(f"{path}: the injected charge is not 10 fC")
-    _, peak, _ = negative_pulse(w["time"], w["v(out)"], te, window=1e-6)
-    return peak, te
+    _, peak, tp = negative_pulse(w["time"], w["v(out)"], te, window=1e-6)
+    return peak, te, tp
 
 
 # ---------------------------------------------------------------- runs
@@ -531,16 +566,17 @@ def main():
         p["enc"] = res["d"]["enc_e"]
         ppath = os.path.join(d, "model.params")
         write_params(ppath, p, corner)
-        peaks = {}
+        peaks, tpeaks = {}, {}
         for tag, ileak in (("0", 0.0), ("50", 50e-9)):
             m = run_model(ppath, [(T_EDGE, Q10)], ileak, T_EDGE + 1.2e-6,
                           os.path.join(d, f"model{tag}"), noise=False)
             t, out = np.asarray(m["t"], float), np.asarray(m["out"], float)
-            _, pm, _ = negative_pulse(t, out, T_EDGE + 0.5e-9, window=1e-6)
-            pt, te = res["f"][tag]
+            _, pm, tpm = negative_pulse(t, out, T_EDGE + 0.5e-9, window=1e-6)
+            pt, te, tpt = res["f"][tag]
             if abs(te - (T_EDGE + 0.5e-9)) > 0.1e-9:
                 raise BenchError(f"the channel's edge is at {te:.6g} s, not the model's event")
             peaks[tag] = (pm, pt)
+            tpeaks[tag] = (tpm - te, tpt - te)
     except (OSError, MeasureError, BenchError, ModelError) as exc:
         print(f"model.py: {exc}", file=sys.stderr)
         return 1
@@ -548,6 +584,8 @@ def main():
     print(f"# shaper fit rms {100 * p['_rms_sha']:.3f} % (sha, to 5 MHz), "
           f"{100 * p['_rms_tau1']:.3f} % (sho/sha, to 10 MHz); shin rest {p['_shin0']:.5f} V; "
           f"buffer gain at 10 MHz {p['_gbuf_10mhz']:.4f}")
+    print(f"# peaking time from the edge, model / transistors: {1e9 * tpeaks['0'][0]:.1f} / "
+          f"{1e9 * tpeaks['0'][1]:.1f} ns at 0 nA, {1e9 * tpeaks['50'][0]:.1f} / {1e9 * tpeaks['50'][1]:.1f} ns at 50 nA")
     figures = {
         "peak_err_pct": 100 * abs(pm0 - pt0) / pt0,
         "peak_err50_pct": 100 * abs(pm50 - pt50) / pt50,
