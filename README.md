@@ -14,12 +14,15 @@ A scaled copy of the feedback device (M3, k units) with k units of Cf's
 capacitor (C1) cancels the feedback pole, its nonlinearity included, straight
 into the shaper's virtual ground.
 
-This is release 0.2: every block is transistors; the review of release 0.1
-(RV1 to RV5) is answered at every corner where it could be (doc/review.md);
-and the core, fbcore (M2, the 16 units of M3, the 100 units of M2' and their
-dummies), is drawn by layout/fbcore.py on the kit's PCells, DRC and LVS clean,
-and every row of the channel simulates its extraction. The model and the
-datasheet come in release 0.3.
+This is release 0.3. Every block is transistors and the review of release
+0.1 (RV1 to RV5) is answered at every corner where it could be
+(doc/review.md); the core, fbcore (M2, the 16 units of M3, the 100 units of
+M2' and their dummies), is drawn by layout/fbcore.py on the kit's PCells,
+DRC and LVS clean, and every row of the channel simulates its extraction.
+Release 0.3 adds a timed real-number SystemVerilog model (model/digqpre.sv,
+Icarus Verilog) whose parameters come from block simulations of the
+transistors at the corner judged, held to the transistors on the 10 fC peak
+at every corner, and the datasheet, doc/datasheet.md.
 
 ## Block diagram
 
@@ -57,13 +60,15 @@ dummies, in its own n-well tied to va; substrate rings on the port vss.
 
 ## Results
 
-From `signoff run signoff/digqpre.toml` of release 0.2, as CI runs it: the
-leaves bias, preamp, fbbias, polezero, shaper and buffer are schematics with
-estimated wire loads between blocks; fbcore is its extracted layout (C only)
-in every row. signoff's table calls such rows "met on the schematic", since
+From `signoff run` of release 0.3 on both configurations, as CI runs it
+(CI_RUN_NAME): the leaves bias, preamp, fbbias, polezero, shaper and buffer
+are schematics with estimated wire loads between blocks; fbcore is its
+extracted layout (C only) in every row; the model row compares the model with
+that channel. signoff's table calls such rows "met on the schematic", since
 not every block is extracted; its notes name fbcore as the extracted one.
 Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V at -40 and 85 C, ff
-1.32 V at -40 and 85 C) unless a corner is named.
+1.32 V at -40 and 85 C) unless a corner is named. doc/datasheet.md has every
+row with its least, typical and greatest figure.
 
 | row of the specification | limit | result (schematic, extracted core) | status |
 |---|---|---|---|
@@ -78,27 +83,51 @@ Worst over the five corners (tt 1.2 V 27 C, ss 1.08 V at -40 and 85 C, ff
 | phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 94 deg; 79 deg | met |
 | start-up after a 1 us supply ramp | <= 20 us | 17.9 us (ss_hot) | met |
 | 20 fC peak at 100 nA against none (stretch) | <= 2 % | 8.0 % (ff_hot) | missed (stretch) |
-| model against transistors, 10 fC peak | <= 5 % | no model yet | pending (release 0.3) |
+| model against transistors, 10 fC peak at 0 nA | <= 5 % | 0.15 % at tt, 0.44 % at ss_cold (at 50 nA, printed only: 0.78 .. 1.63 %) | met |
 
 The core alone, `signoff run signoff/fbcore.toml` on its layout: DRC clean,
 LVS matched, core_ratio (M3's current over 16 times M2's, pre 5 to 200 mV
 above in, extracted) at most 6e-9 % against 1 %; the kit's KLayout LVS deck
 matches too (`make lvs-klayout`). Rows of the project that stay open, with
 their figures, are in signoff/pending (the I2' sink's saturation margin; the
-supply rows of RV5), each with its attempts in doc/attempts.md. The plots in
-doc/ (pulse.png, tail.png, linearity.png, drawn by scripts/plots.py from the
-same run) are of the schematic leaves with the extracted core.
+supply rows of RV5), each with its attempts in doc/attempts.md; so
+`signoff run --release` says SIGNOFF PASS for the core and SIGNOFF FAIL for
+the channel (doc/records/release-0.3.md). The plots in doc/ are drawn by
+scripts/plots.py from the same run (schematic leaves with the extracted core;
+Rf against leakage from the model bench's block runs).
+
+## The model
+
+model/digqpre.sv follows the channel's equations: the input current into
+Cf with a feedback conductance that follows the feedback current, the
+pole-zero (k i_in plus the slow path of M3), the shaper's pair (tau0, Q, its
+zero) and tau1, the buffer's gain and level, and seeded series noise scaled
+to the ENC of .noise. The model bench (`signoff sim signoff/digqpre.toml
+model --corner C`) takes its 18 parameters from block simulations at corner
+C and compares the model with the transistor channel on a 10 fC event.
+model/README.md says how to use it. One command runs it on the parameters of
+a corner, with a long record:
+
+    make model-train CORNER=tt      # the model bench at tt, then a 1 MHz Poisson train of 10,000 5 fC events at 0 and 50 nA
+
+`make model-transfer` records the peak over 0..200 fC. Their records of
+release 0.3 are in doc/records/ (model, tt): a train of 10,000 events at
+1 MHz leaves 40 % of the events piled up within five peaking times, the
+isolated peaks spread by 0.76 % (237 e-, base and sample each carrying the
+noise), and the baseline 0.18 mV below its quiet level.
 
 ## Set up and run
 
-On a machine with ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT and signoff:
+On a machine with ngspice, KLayout, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and signoff:
 
     python3 -m pip install -r requirements.txt && make sim     # the main job: the core's GDS, then 5 fC at tt, gain, peaking, ENC, power
-    bash .ci/run                                               # the tests: pytest, the kit's KLayout LVS, then signoff run, whole, on both configurations
+    bash .ci/run                                               # the tests: pytest (the model in Icarus too), the kit's KLayout LVS, then signoff run, whole, on both configurations
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (`make linearity`,
 `make loop_preamp` take the rows' leakage and detector values); `make gds`,
-`make lvs-klayout` and `make layout-png` serve the drawn core.
+`make lvs-klayout` and `make layout-png` serve the drawn core; `make
+datasheet` redraws the plots and doc/datasheet.md from the last signoff run
+(needs matplotlib), `make enc_cdet` the ENC against detector capacitance.
 
 ## Sign-off
 
@@ -112,9 +141,12 @@ that all that failed stands in signoff/pending, each row with its reason.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, generated by scripts/datasheet.py.
 - doc/review.md: the design reviews' findings (RV1 to RV5, DR1 to DR10),
   each with its run, figure and status.
 - doc/attempts.md: the attempts on each row still unmet.
 - doc/failures.md: design failures met, with cause and fix.
 - doc/design_review.rst: cases from reviews of the plan that held.
+- doc/records/: the model's long records and what `signoff run --release` said.
+- model/README.md: how to use the model.
 - benches/measure.py: the measurements (numpy, scipy); tests in tests/.

@@ -6,8 +6,8 @@
 
 | run | folder | verdict (report.json) | date | inputs (report.json's sha256 against this tree) |
 |---|---|---|---|---|
-| the channel | build/signoff/digqpre/ (run 904b444af3) | SIGNOFF OPEN (not a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-23 12:50 UTC | 19 of 21 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs); spice/shaper.spice (the run's is that of commit bd8631a) |
-| the drawn core | build/signoff/fbcore/ (run efe649b86c) | SIGNOFF PASS (not a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-23 12:47 UTC | 3 of 4 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
+| the channel | build/signoff/digqpre/ (run a22d9846ec) | SIGNOFF FAIL (a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-23 17:36 UTC | 21 of 22 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
+| the drawn core | build/signoff/fbcore/ (run 8eaa255c5b) | SIGNOFF PASS (a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-23 17:30 UTC | 3 of 4 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
 
 ENC against the detector capacitance: `build/signoff/digqpre.sim.enc_cdet/spec/enc_cdet/tt/` (signoff sim fad2971629, the start of its run.log's sha256; not a sign-off).
 
@@ -74,7 +74,7 @@ Every row of the channel's configuration (`signoff/digqpre.toml`: the locked lim
 | `pm_preamp` | Phase margin of the charge amplifier's loop, at 0.5 and 1 pF | locked | >= 60 | 94.3 | 95.3 (cdet=5e-13); 96.3 (cdet=1e-12) | 98.1 | deg | 5 corners x cdet = 5e-13, 1e-12 | schematic + extracted core | met |
 | `pm_shaper` | Phase margin of the shaper's loop | locked | >= 60 | 79.2 | 81.1 | 84.2 | deg | 5 corners | schematic + extracted core | met |
 | `startup` | Settling of every stage from a supply ramp, reference current on | locked | <= 20 | 11.6 | 14.6 | 17.9 | us | 5 corners | schematic + extracted core | met |
-| `model` | Model against transistors on the 10 fC peak, same corner | locked | <= 5 | not measured | not measured | not measured | % | - | model against transistors | not measured |
+| `model` | Model against transistors on the 10 fC peak, same corner | locked | <= 5 | 0.149 | 0.149 | 0.439 | % | 5 corners | model against transistors (schematic + extracted core) | met |
 | `pm_replica` | Phase margin of fbbias's replica loop (M1's branch in unity feedback setting va), as the architecture asks of a block with a loop of its own | project | >= 60 | 90.2 | 90.4 | 90.8 | deg | 5 corners | schematic + extracted core | met |
 | `pre_room` | Room above pre at its highest, 20 fC at 50 nA: vdd - max(pre) >= 0.30 V (level table, DR2) | project | >= 300 | 384 | 561 | 739 | mV | 5 corners | schematic + extracted core | met |
 | `sha_room_rest` | Room above sha at rest: vdd - sha >= 0.30 V plus 50 mV margin (level table; plan review case 1) | project | >= 350 | 403 | 506 | 619 | mV | 5 corners | schematic + extracted core | met |
@@ -132,7 +132,32 @@ ENC against the detector capacitance at tt, no leakage (make enc_cdet: the noise
 
 ## The model against the transistors
 
-Not measured: the signoff run holds no model bench (build/signoff/digqpre/spec/model/ is missing), so the model's parameters and its agreement with the transistors (row `model`) are not in this datasheet.
+The model bench's figures at each corner: its parameters from block simulations at that corner (schematic + extracted core), and the 10 fC peak of the model against the transistor channel (peak_err_pct is the row; peak_err50_pct the same at 50 nA, printed only).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| peak_err_pct | 0.149 | 0.439 | 0.41 | 0.314 | 0.304 |
+| peak_model_mv | 71.7 | 69.6 | 66 | 77.8 | 72.8 |
+| peak_tr_mv | 71.6 | 69.9 | 65.7 | 78.1 | 72.6 |
+| peak_err50_pct | 1.26 | 1.21 | 0.782 | 1.63 | 1.29 |
+| cf_ff | 111 | 120 | 122 | 101 | 102 |
+| k | 14.7 | 14.9 | 14.7 | 14.6 | 14.3 |
+| rf0_mohm | 9.64 | 8.51 | 11.5 | 7.41 | 10.7 |
+| rf50_mohm | 0.773 | 0.632 | 0.926 | 0.606 | 0.894 |
+| rf100_mohm | 0.452 | 0.378 | 0.54 | 0.358 | 0.512 |
+| kdc0 | 16 | 15.9 | 16.1 | 15.9 | 16 |
+| kdc50 | 16 | 16 | 16 | 16 | 16 |
+| kdc100 | 16 | 16 | 16 | 16 | 16 |
+| tpre_ns | 4.22 | 3.54 | 4.97 | 3.55 | 4.93 |
+| rsh_kohm | 50.7 | 55 | 56 | 45.4 | 46.2 |
+| tau0_ns | 29.8 | 34.6 | 36.3 | 23.8 | 25.3 |
+| q | 0.701 | 0.699 | 0.702 | 0.697 | 0.703 |
+| tauz_ns | 17.9 | 21.3 | 21.5 | 14.3 | 14.9 |
+| tau1_ns | 42.3 | 47.6 | 48.4 | 36.8 | 37.2 |
+| sha0_v | 0.694 | 0.677 | 0.674 | 0.724 | 0.701 |
+| gbuf | 0.883 | 0.886 | 0.871 | 0.895 | 0.883 |
+| out0_v | 0.469 | 0.366 | 0.455 | 0.486 | 0.558 |
+| enc_e | 156 | 136 | 172 | 139 | 175 |
 
 ## Main curves
 
@@ -140,25 +165,27 @@ Drawn by scripts/plots.py (make datasheet) from the runs named; each PNG records
 
 ![out after 5 fC into 1 pF at the five corners, less its baseline](pulse.png)
 
-*out after 5 fC into 1 pF at the five corners, less its baseline. pulse bench of signoff run 904b444af3 (build/signoff/digqpre/); schematic + extracted core.*
+*out after 5 fC into 1 pF at the five corners, less its baseline. pulse bench of signoff run a22d9846ec (build/signoff/digqpre/); schematic + extracted core.*
 
 ![the tail after 20 fC at 50 nA at the five corners, % of the peak, with the undershoot row's limit](tail.png)
 
-*the tail after 20 fC at 50 nA at the five corners, % of the peak, with the undershoot row's limit. tail bench of signoff run 904b444af3 (build/signoff/digqpre/); schematic + extracted core.*
+*the tail after 20 fC at 50 nA at the five corners, % of the peak, with the undershoot row's limit. tail bench of signoff run a22d9846ec (build/signoff/digqpre/); schematic + extracted core.*
 
 ![the output peak against charge at tt, 0 and 50 nA](linearity.png)
 
-*the output peak against charge at tt, 0 and 50 nA. linearity bench of signoff run 904b444af3 (build/signoff/digqpre/); schematic + extracted core.*
+*the output peak against charge at tt, 0 and 50 nA. linearity bench of signoff run a22d9846ec (build/signoff/digqpre/); schematic + extracted core.*
 
 ![INL at tt, 0 and 50 nA: each point's residual from the least-squares line, % of full scale, with the inl row's limit](inl.png)
 
-*INL at tt, 0 and 50 nA: each point's residual from the least-squares line, % of full scale, with the inl row's limit. linearity bench of signoff run 904b444af3 (build/signoff/digqpre/); schematic + extracted core.*
+*INL at tt, 0 and 50 nA: each point's residual from the least-squares line, % of full scale, with the inl row's limit. linearity bench of signoff run a22d9846ec (build/signoff/digqpre/); schematic + extracted core.*
 
 ![the output noise density at out at tt, 1 pF, total and by leaf (.noise)](noise.png)
 
-*the output noise density at out at tt, 1 pF, total and by leaf (.noise). noise bench of signoff run 904b444af3 (build/signoff/digqpre/); schematic + extracted core.*
+*the output noise density at out at tt, 1 pF, total and by leaf (.noise). noise bench of signoff run a22d9846ec (build/signoff/digqpre/); schematic + extracted core.*
 
-Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench's block runs: not drawn: the signoff run holds no model bench (build/signoff/digqpre/spec/model/).
+![Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench's block runs](rf_leakage.png)
+
+*Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench's block runs. model bench of signoff run a22d9846ec (build/signoff/digqpre/); schematic + extracted core.*
 
 ![ENC against the detector capacitance at tt, no leakage](enc_cdet.png)
 
@@ -166,11 +193,113 @@ Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench'
 
 ![the drawn core, fbcore](fbcore_layout.png)
 
-*fbcore's layout: generated by make layout-png (layout/png.py) from build/gds/fbcore.gds, drawn by layout/fbcore.py at commit 3200fd6; the drawn layout, not an extraction. In signoff run efe649b86c (build/signoff/fbcore/): DRC no violation; LVS 21 devices and 6 ports match.*
+*fbcore's layout: generated by make layout-png (layout/png.py) from build/gds/fbcore.gds, drawn by layout/fbcore.py at commit 3200fd6; the drawn layout, not an extraction. In signoff run 8eaa255c5b (build/signoff/fbcore/): DRC no violation; LVS 21 devices and 6 ports match.*
 
 ## How to use the model
 
-model/README.md is missing: the model's use is not described in this datasheet yet.
+From model/README.md, its section "How to use the model":
+
+`model/digqpre.sv` is a timed real-number SystemVerilog model of the channel:
+charge in, the shaped pulse at `out`. It follows the channel's equations
+(preamplifier with the feedback resistance that falls with its current,
+pole-zero, shaper pair with its zero, the tau1 lowpass, the buffer) with
+parameters taken from block simulations of the transistors at one corner. It
+runs in Icarus Verilog 13 (`iverilog -g2012`, `vvp`).
+
+### Instantiation
+
+```systemverilog
+`timescale 1ns/1ps
+real i_in, out;
+digqpre #(.DT(1e-9)) u_ch (.i_in(i_in), .out(out));
+```
+
+| port / parameter | type | unit | meaning |
+|---|---|---|---|
+| `i_in` | input real | A | current pulled OUT of the input `in`: collected electrons and the detector's leakage are both positive |
+| `out` | output real | V | the channel's output into the 1 pF ADC capacitor: rests at `out0` less the leakage's shift, the pulse is negative-going |
+| `DT` | parameter real | s | the fixed step (default 0.1 ns; the project's bench uses 1 ns, which keeps the peak within 0.1 % of the exact solution of the model's equations); a whole number of ps |
+
+Signs are the transistors': a charge Q of collected electrons is `i_in`
+positive for its duration; `out` falls by about gain x Q and comes back. A DC
+leakage I moves out's baseline down by `gbuf * rsh * kdc(I) * I`. The model
+integrates `i_in`'s charge over each step at every change of `i_in`, so an
+event's charge is kept whole whatever its time. It starts at the DC point of
+the current in its first step (a leakage present from time 0).
+
+### Plusargs (read by the model)
+
+| plusarg | default | meaning |
+|---|---|---|
+| `+params=PATH` | none (required) | the parameter file |
+| `+noise=0\|1` | 1 | series noise on, scaled so that the model's ENC (rms of out over the peak per electron, at 0 nA) equals `enc` |
+| `+seed=N` | 1 | seed of the noise (`$dist_normal`): the same seed, the same record |
+
+The leakage's shot noise is not modelled.
+
+### The parameter file
+
+Plain text, one `name value` a line in SI units, `#` starts a comment. All 18
+names must appear exactly once; a missing file, an unknown, missing or
+repeated name, a value that is not a finite number or out of range stops the
+run with `$fatal` (vvp exits with status 1). The model bench
+(`signoff sim signoff/digqpre.toml model --corner C`) writes it, from block
+simulations at corner C, as `model.params` in its run folder.
+
+| name | unit | meaning |
+|---|---|---|
+| cf | F | effective feedback capacitance (charge over pre's step) |
+| k | 1 | the pole-zero's fast path: charge into the shaper over the input charge |
+| rf0, rf50, rf100 | ohm | small-signal feedback resistance at 0, 50, 100 nA (interpolated in conductance) |
+| kdc0, kdc50, kdc100 | 1 | the pole-zero's slow path over the feedback's at 0, 50, 100 nA |
+| tpre | s | preamp rise time constant at 1 pF |
+| rsh | ohm | shaper transimpedance at DC |
+| tau0, q, tauz | s, 1, s | the shaper pair: 1/omega0, its Q, its zero |
+| tau1 | s | the lowpass after the pair |
+| sha0 | V | the shaper's output level at rest |
+| gbuf | 1 | buffer gain into 1 pF |
+| out0 | V | out at rest with no leakage (any value) |
+| enc | e- | ENC at 1 pF, no leakage (>= 0) |
+
+Values must be > 0 except `out0` (any) and `enc` (>= 0).
+
+### The bench and one command
+
+`model/tb_digqpre.sv` drives `i_in` from an events file (lines `t_s q_C`, in
+time order, each event a 1 ns rectangle of q / 1 ns, as the transistor
+benches' injection) plus a DC leakage (`+ileak=A`, from time 0 or from
+`+tleak=S`), runs to `+tstop=S` and writes `t_s out_V pre_V` every
+`+decim=N` steps to `+wave=PATH`; for long runs `+rec=PATH` writes one line
+per event instead (baseline, least out, out at `+recsamp` after the event).
+From Python, `model/icarus.py` compiles and runs it:
+
+```python
+import sys; sys.path.insert(0, "model")
+from icarus import run_model
+r = run_model("model.params", [(1e-6, 10e-15)], 0.0, 2e-6, "build/run")  # 10 fC at 1 us, no leakage
+peak = r["out"][0] - r["out"].min()
+```
+
+By hand, from the project's root:
+
+```
+iverilog -g2012 -o build/digqpre.vvp model/digqpre.sv model/tb_digqpre.sv
+echo "1e-6 10e-15" > build/events.txt
+vvp -n build/digqpre.vvp +params=model.params +events=build/events.txt +tstop=2e-6 +wave=build/wave.txt +noise=0
+```
+
+Long records on the model: `make model-transfer` (peak at out over 0..200
+fC) and `make model-train` (a 1 MHz train of 5 fC events at 0 and 50 nA),
+with the parameters of the model bench at `CORNER=` (default tt), or
+`PARAMS=FILE`; each writes its record into build/records/.
+
+### What the model leaves out
+
+No swing limits, saturation or supply: beyond ~20 fC the channel's levels
+limit it and the model's do not. The gain is linear in the charge except for
+the pole-zero's slow path, (kdc(I) - k) times the feedback current. Noise is
+series only, at its 0 nA level. Temperature and supply enter only through the
+corner at which the parameters were taken.
 
 ## Known limits
 
@@ -180,19 +309,14 @@ Every row of signoff/pending, as written there: items that signoff fails now (NA
 
 | item | reason |
 |---|---|
-| `digqpre:spec:model` | the real-number SystemVerilog model and its bench (model.peak_err_pct, 10 fC peak against the transistors at each corner) come with release 0.3; there is no bench named model yet |
 | `digqpre:spec:margin_min` | the I2' sink (fbbias XMsk1) keeps 8.9 mV (ff_cold), 16.2 mV (tt), 17.8 mV (ff_hot) of the 20 mV margin; every other device holds 20 mV. vg = va - V_SG(M2') is 0.106 V at ff_cold once V_SD(M2') >= 4 UT holds at ff_hot, and PSP's V_DSsat does not fall under ~4.3 UT; three attempts in Attempts on rows still unmet |
 | `digqpre:spec:supply_dc` | out follows vdd at 0.35..0.39 V/V against 0.2 (RV5): the shaper's lift divider; every level source but vdd reads high at the slow corners, where sha's window at 1.08 V needs it low; attempts in Attempts on rows still unmet |
 | `digqpre:spec:supply_inband` | a 20 mV supply step reads 0.13..0.30 fC in band against 0.1 (RV5): the lift's DC shift plus 0.10..0.19 fC from the preamp; attempts in Attempts on rows still unmet |
-| `model` | model/digqpre.sv, a timed real-number model run in Icarus Verilog, with parameters from block simulations at the same corner: release 0.3 |
-| `datasheet` | the datasheet with its main curves: release 0.3 |
-| `fault-model` | the planted circuit slip that moves a model figure (C2 = C3 in the shaper, Q = 0.5) comes with the model: release 0.3 |
 
 ### Rows not met or not measured
 
 | row | what | limit | worst figure | from |
 |---|---|---|---|---|
-| `model` | Model against transistors on the 10 fC peak, same corner | <= 5 | not measured | model against transistors |
 | `margin_min` | Least V_DS - V_DSsat of every signal and mirror device, at rest and through 20 fC at 0 and 50 nA (architecture, level table; RV3) | >= 20 | 8.9 mV at ff_cold | schematic + extracted core |
 | `supply_dc` | DC shift of out's rest level over a shift of vdd, from operating points at vdd -+ 20 mV (RV5) | <= 0.2 | 0.391 V/V at ff_cold | schematic + extracted core |
 | `supply_inband` | In-band disturbance of a 20 mV, 10 ns supply step, up or down, as input charge: the largest change of out within any 200 ns (four peaking times) from the step to 5 us after it (RV5) | <= 0.1 | 0.305 fC at ff_hot | schematic + extracted core |
@@ -206,7 +330,4 @@ Every row of signoff/pending, as written there: items that signoff fails now (NA
 
 ### What this datasheet lacks
 
-- row `model` (Model against transistors on the 10 fC peak, same corner): not measured in build/signoff/digqpre/
-- the model's parameters at each corner: no run folder in build/signoff/digqpre/spec/model/
-- the curve of Rf against leakage (doc/rf_leakage.png): no model bench in the signoff run
-- how to use the model: model/README.md is missing
+Nothing: every part was found.

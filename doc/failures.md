@@ -314,3 +314,42 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     from zero wandered off; the circuit itself starts up (startup bench).
     Fix: gmin stepping first for every operating point (ngspice option
     noopiter, signoff/digqpre.toml).
+
+## Release 0.3
+
+### the model (model/digqpre.sv, its runner and bench)
+
+69. **A string `case` in Icarus Verilog 13 compiled and ran wrong**
+    ("VVP ERROR: %cmp/u operand width mismatch"): the parameter rf0 was read
+    as k, and vvp still exited 0. Fix: names compared with `==` in a loop;
+    the runner fails on any ERROR, FATAL or WARNING line of vvp.
+70. **Every event of the model's bench carried the next event's charge**:
+    `fork pulse(q) join_none` started each pulse after the parent had read
+    the next line. Found by the test of two overlapping events (20 % off).
+    Fix: two readers of the events file, one switching each event's current
+    on at t, one off at t + 1 ns; no fork.
+71. **A plusarg was read as 0**: numpy's repr reached vvp as
+    `+tstop=np.float64(...)`, which vvp only warned about. Fix: numbers
+    formatted with %.17g, and the runner fails on a warning.
+72. **The 10 ms event train ran for about 30 minutes**: the bench scanned
+    256 record slots every step (178 us a step). Fix: a ring of open records.
+73. **The model bench's kdc read 0.8 % high from a transient**: the
+    preamp's open-loop gain has a doublet near 50..100 kHz, so Q - cf dv is
+    a poor estimate of M2's charge on microsecond scales. Fix: kdc from the
+    DC transfer into shin (operating points 1 nA apart), printed with print
+    (ngspice's echo keeps 6 digits, too few for a difference of 1.6 uA
+    currents).
+74. **tpre from pre's 10-90 % rise / 2.2 came out ~6 % short**: the decay
+    lowers the top of the rise. Fix: tpre is the one pole that, in the
+    model's equations with the 1 ns edge and the decay, rises 10-90 % as
+    pre does.
+75. **A command bench's deck run by hand found no PSP model**: signoff
+    passes its OSDI start-up file through SPICE_USERINIT_DIR. Fix: set it
+    when a deck is rerun by hand.
+
+### the datasheet's curves
+
+76. **.noise stopped with "no data saved for Noise analysis"** in the
+    enc_cdet deck: a save list before .noise. Fix: every .noise first, the
+    transients after it. `wrdata name_$var.dat` took `var.dat` as the
+    variable's name; `{$var}` works.

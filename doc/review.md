@@ -59,3 +59,14 @@ each with its 50 mV margin.
 | sha | 0.694 V | min 0.334 V | 0.677 V | min 0.320 V | rest <= 0.78 V (0.73 V); min >= 0.25 V (0.30 V) | met with margin |
 | sho | 0.694 V | - | 0.677 V | - | - | - |
 | out | 0.469 V | min 0.280 V | 0.366 V | min 0.180 V | >= 0.15 V (0.20 V) | limit met, margin 30 of 50 mV |
+
+## Findings of release 0.3 (the model bench's block runs)
+
+From the model bench in the release run of release 0.3 (`signoff run
+signoff/digqpre.toml --release`; schematic leaves with the extracted core),
+tt / ss_cold / ss_hot / ff_cold / ff_hot. Neither is a row; both are open.
+
+| finding | run | figure | status |
+|---|---|---|---|
+| The pole-zero's fast and slow paths differ: C1 reaches the shaper as k = C1 / cf_eff, while M3 carries kdc = 16 times M2's current. cf_eff (charge over pre's step, 1 pF) is Cf's 99.7 fF plus the loss of the preamp's finite open-loop gain (~46 dB between 0.1 and 1 MHz against ~1.7 pF at in) | model bench: cf_ff, k, kdc0 | cf 110.8 / 120.2 / 121.5 / 100.6 / 102.5 fF; k 14.72 / 14.91 / 14.74 / 14.63 / 14.29; kdc0 15.98 / 15.92 / 16.05 / 15.87 / 16.02 | open: ~9..12 % of the charge reaches the shaper on the feedback's time constant (~1 us at tt), not in the pulse; after 5 fC, out stays ~1 % of the peak off its baseline five peaking times later (model record, train at tt: residual 0.95 %, baseline 0.18 mV below quiet at 1 MHz). The undershoot rows see no undershoot since the tail has the pulse's sign |
+| The model at 50 nA reads the 10 fC peak 0.8..1.6 % low: the preamp's charge gain rises with leakage (in-band cf 110.7 fF at 0 nA, 105.9 fF at 50 nA at tt, AC), while the model has one cf and one k | model bench: peak_err50_pct | 1.26 / 1.21 / 0.78 / 1.63 / 1.29 % | open, printed only; the row (0 nA) reads 0.15 / 0.44 / 0.41 / 0.31 / 0.30 % |
