@@ -58,7 +58,7 @@ XMcr  vcp vcp sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; as preamp's Mcr
 XMnx  vcp nb snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink, as preamp's Mnx
 XRnx  snx vss vss rppd w=1u l=84.9u
 * --- I2' sink and vg decoupling ---
-* one unit at I2' = 5 uA / 19: R_f = n UT / I2' (decay: 7.92 / 6.86 / 9.83 / 5.70 / 8.76 MOhm,
+* one unit at I2' = 5 uA / 19: R_f = n UT / I2' (decay: 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm,
 * spread 1.72); V_DS = vg, V_DSsat 0.121 / 0.096 / 0.143 / 0.097 / 0.143 V
 XMsk1 vg nr vss vss sg13_lv_nmos w=2u l=4.2u ng=1
 XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: vg moves <= 0.8 mV with 20 fC at 0 and 50 nA (margins bench, vg_v - vg_min_v)

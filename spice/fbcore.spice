@@ -15,7 +15,7 @@
 * carries 4..7 uA against 160..270 uA for the old unit (block deck); at 200 fC M3 peaks at
 * 71..157 uA (scratch overload run), pre never falls below in and the output peak no longer
 * falls with charge (overload bench: peak_drop_pct 0, recovery 0.011..0.023 % at every corner).
-* Channel figures: decay 7.92 / 6.86 / 9.83 / 5.70 / 8.76 MOhm (spread 1.72); noise share of
+* Channel figures: decay 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm (spread 1.72); noise share of
 * M2 64 e- at tt (noise bench).
 * Ports:
 *   in    preamp input (M2 drain), DC = V_GS(M1): 0.380 / 0.468 / 0.408 / 0.359 / 0.296 V

@@ -17,7 +17,7 @@
 *        diode Mb: vdd - V_R - V_SG(Mb) = 0.724 / 0.526 / 0.585 / 0.867 / 0.931 V
 *   vdd  supply 1.08..1.32 V;  vss  ground
 * Supply current 0.98 mA at tt (M4 0.96 mA + 10 + 5 + 5 uA + 3.7 uA in Ry); whole
-* channel 1.70 mW at tt (idle bench).
+* channel 1.68 mW at tt (idle bench).
 * Levels (margins bench, V_DS - V_DSsat least over rest and 20 fC at 0 and 50 nA): every
 * device of this leaf >= 21 mV at every corner; the tight ones are M4 at ss_hot (23 mV in
 * the pulse edge, 50 mV at rest) and Mc at ss_hot (21 mV at the 20 fC / 50 nA peak of pre).
@@ -28,7 +28,7 @@
 * an ideal virtual ground at shin is 0.986..0.992 k Q with INL <= 0.27 % at 0 and 50 nA at
 * every corner (scratch deck, shaper replaced by a 0 V source at va).
 * Noise (noise bench, ENC shares at tt / ff_hot, e-): M1 54 / 64, M4 42 / 55, Rfp 33 / 41,
-* R4 28 / 34, Rsn 15 / 19, Mc 14 / 17; preamp 85 / 105 of the channel's 158 / 180.
+* R4 28 / 34, Rsn 15 / 19, Mc 14 / 17; preamp 84 / 104 of the channel's 156 / 175 (release 0.3 run).
 .subckt preamp in pre ib vdd vss
 * --- input branch: a plain PMOS diode takes the 10 uA from ib ---
 * Mb = 2 fingers of M4's 8u x 0.5u finger at 5 uA each; with the same 42 mV degeneration a
