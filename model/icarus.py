@@ -42,6 +42,18 @@ class ModelError(RuntimeError):
     """The model could not be run or its output can't be read."""
 
 
+def read_params(path):
+    """{name: value} of a parameter file as the model reads it (for benches
+    and records that need the values; the model itself checks the file)."""
+    p = {}
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if w and not w[0].startswith("#"):
+                p[w[0]] = float(w[1])
+    return p
+
+
 def _num(x):
     """A number as vvp reads it (also numpy's floats, whose repr is not one)."""
     x = float(x)

@@ -36,7 +36,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from icarus import DT, ModelError, run_model  # noqa: E402
+from icarus import DT, ModelError, read_params, run_model  # noqa: E402
 
 QE = 1.602176634e-19
 OUT = os.path.join(ROOT, "build", "records")
@@ -78,16 +78,6 @@ TRAIN_DEFINITIONS = f"""\
 
 class RecordError(RuntimeError):
     pass
-
-
-def read_params(path):
-    p = {}
-    with open(path) as f:
-        for line in f:
-            w = line.split()
-            if w and not w[0].startswith("#"):
-                p[w[0]] = float(w[1])
-    return p
 
 
 def kdc_of(P, i):

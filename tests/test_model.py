@@ -23,7 +23,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from icarus import DT, ModelError, compile_model, run_model  # noqa: E402
+from icarus import DT, ModelError, compile_model, read_params, run_model  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 QE = 1.602176634e-19
@@ -32,16 +32,6 @@ TEDGE = 1e-9          # each event: a 1 ns rectangle
 
 def case(name):
     return os.path.join(CASES, f"model_{name}.params")
-
-
-def read_params(path):
-    p = {}
-    with open(path) as f:
-        for line in f:
-            w = line.split()
-            if w and not w[0].startswith("#"):
-                p[w[0]] = float(w[1])
-    return p
 
 
 # ---- closed forms ---------------------------------------------------------
