@@ -124,23 +124,26 @@ module digqpre #(parameter real DT = 0.1e-9) (input real i_in, output real out);
   end
 
   // ---------------------------------------------------------------------------
-  // G(I): feedback conductance, linear in I between the three points of the
-  // decay runs at 0, 50 and 100 nA (rf0, rf50, rf100), beyond 100 nA with the
-  // 50..100 nA slope, G(0) for I < 0, never below gfloor
+  // the three-point law of G(I) and kdc(I): linear in I between the block
+  // runs at 0, 50 and 100 nA, beyond 100 nA with the 50..100 nA slope, the
+  // value at 0 for I < 0
+  function real three_point(input real i, input real y0, input real y50, input real y100);
+    if (i <= 0.0)        three_point = y0;
+    else if (i < 50e-9)  three_point = y0 + (y50 - y0) * i / 50e-9;
+    else                 three_point = y50 + (y100 - y50) * (i - 50e-9) / 50e-9;
+  endfunction
+
+  // G(I): feedback conductance from the decay runs (rf0, rf50, rf100), never below gfloor
   function real g_of(input real i);
     real g;
-    if (i <= 0.0)        g = g0;
-    else if (i < 50e-9)  g = g0 + (g50 - g0) * i / 50e-9;
-    else                 g = g50 + (g100 - g50) * (i - 50e-9) / 50e-9;
+    g = three_point(i, g0, g50, g100);
     g_of = (g < gfloor) ? gfloor : g;
   endfunction
 
-  // kdc(I): the pole-zero's slow path over the feedback's, interpolated as G
+  // kdc(I): the pole-zero's slow path over the feedback's, never below 0
   function real kdc_of(input real i);
     real kk;
-    if (i <= 0.0)        kk = kdc0;
-    else if (i < 50e-9)  kk = kdc0 + (kdc50 - kdc0) * i / 50e-9;
-    else                 kk = kdc50 + (kdc100 - kdc50) * (i - 50e-9) / 50e-9;
+    kk = three_point(i, kdc0, kdc50, kdc100);
     kdc_of = (kk < 0.0) ? 0.0 : kk;
   endfunction
 
