@@ -61,7 +61,7 @@ dummies, in its own n-well tied to va; substrate rings on the port vss.
 ## Results
 
 From `signoff run` of release 0.3 on both configurations, as CI runs it
-(CI's `bash .ci/run` on a clean clone of main at 5486725 with ../shared beside it and an empty HOME, 2026-12-23 18:08 to 18:14 UTC, exit 0; `signoff run --release` of ddb35f7, whose leaves differ from it only in comments, gave the same figures): the leaves bias, preamp, fbbias, polezero, shaper and buffer
+(CI's `bash .ci/run` on a clean clone of main at ba8e837 with ../shared beside it and an empty HOME, 2026-12-23 18:19 to 18:25 UTC, exit 0; `signoff run --release` of ddb35f7, whose leaves differ from it only in comments, gave the same figures): the leaves bias, preamp, fbbias, polezero, shaper and buffer
 are schematics with estimated wire loads between blocks; fbcore is its
 extracted layout (C only) in every row; the model row compares the model with
 that channel. signoff's table calls such rows "met on the schematic", since
