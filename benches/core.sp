@@ -8,7 +8,7 @@ fbcore core: pole-zero ratio of the drawn core, M3's current over k times M2's
 * (at shin). Figures (post: benches/core.py): ratio_err_pct, the largest
 * |I(M3) / (k I(M2)) - 1| over the sweep, in %. Every element but fbcore is a
 * bench fixture.
-Xdut in pre shin vg va 0 fbcore
+Xdut in pre shin vg va vg 0 fbcore
 Vdd vdd 0 {vdd}
 * the input's level
 Ifin vdd lvl 10.6u

@@ -133,7 +133,7 @@ wrdata shaper.dat hre him ore oim
 DECK_PREAMP = HEAD + """Vnc3 ib_sh vdd 0
 Vnc4 ib_buf vdd 0
 Xpre  in pre ib_pre vdd 0 preamp
-Xfbc  in pre shin vg va 0 fbcore
+Xfbc  in pre shin vg va vg 0 fbcore
 Xfbb  va vg ib_fb vdd 0 fbbias
 Xpz   pre shin polezero
 * the shaper's virtual ground at its own level (block b); i(vshin) is the

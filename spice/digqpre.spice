@@ -11,7 +11,7 @@
 .subckt digqpre in out iref vdd vss
 Xbias iref ib_pre ib_fb ib_sh ib_buf vdd vss bias ; 10 uA to each block
 Xpre  in pre ib_pre vdd vss preamp                ; charge amplifier, Cf 100 fF
-Xfbc  in pre shin vg va vss fbcore                ; M2 (Rf), M3 (k units), M2' (n units)
+Xfbc  in pre shin vg va vg vss fbcore             ; M2 (Rf), M3 (k units), M2' (n units); M2' drains at vg: diodes
 Xfbb  va vg ib_fb vdd vss fbbias                  ; va = V_GS(M1) replica, I2' sink at vg
 Xpz   pre shin polezero                           ; C1 = k units of Cf's capacitor
 Xsh   shin sho ib_sh vdd vss shaper               ; bridged-T shaper and tau1 lowpass
