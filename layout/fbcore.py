@@ -10,14 +10,14 @@ What it draws (the architecture, Layout (release 0.2): fbcore):
 - M2 (1 U) and M3 (K U) as one row of K + 1 units with M2 in the middle and
   K/2 M3 units on each side (common centroid), ROW_DUMMIES dummies at each
   end (gate, drain, source at pre), in one n-well tied to pre;
-- M2' (N U diodes, source va, gate = drain = vg) as an array of ARR_ROWS x
+- M2' (N U, source va, gates at vg, drains at vd) as an array of ARR_ROWS x
   ARR_COLS units with a ring of dummies around it (all terminals at va), in
   its own n-well tied to va;
 - an n+ tap ring inside each n-well (its well tie), and a p+ substrate ring
   around each well on the port vss (vss has no device terminal);
 - straight straps: Metal1 from each source, drain and gate pad, Metal2
   buses along the rows, Metal3 straps up the array's sides;
-- a label on metal in the top cell for every port: in pre shin vg va vss.
+- a label on metal in the top cell for every port: in pre shin vg va vd vss.
 
 The taps and rings are drawn here (Activ, pSD, Cont, Metal1), not from the
 kit's ntap1 and ptap1 PCells: those carry the text 'well' and 'sub!' by
@@ -203,10 +203,11 @@ U = geo()                                      # the unit
 AX0, AY0, AX1, AY1 = U.ax0, U.ay0, U.ax1, U.ay1
 WU = U.w
 PX = round((AX1 - AX0) + 0.32, 2)              # unit pitch along a row (Act.b 0.21, M1 pads)
-PY = round(WU + 2.0, 2)                        # row pitch of the M2' array
+PY = round(WU + 2.8, 2)                        # row pitch of the M2' array (room for a drain bus between rows)
 Y_SRC = -0.85                                  # Metal2 bus below a row: sources
 Y_DRN = -2.45                                  # second bus below the M2/M3 row: M3 drains (1.1 um from pre's bus)
 Y_IN = -3.25                                   # M2's drain pad
+Y_VD = -1.65                                   # drain bus below an M2' row: vd (above the row below's gate pad)
 BUS = 0.50                                     # Metal2 bus width
 # gate pad above the fingers (poly, contacts, Metal1), relative to the Activ top
 G_POLY = (0.07, 0.46)
@@ -292,7 +293,7 @@ for r in range(arr_r):
         if dummy:
             place_unit(x, y, Y_SRC, Y_SRC, "src")          # dummy: all at va
         else:
-            place_unit(x, y, Y_SRC, None, "drn")           # M2' unit: diode
+            place_unit(x, y, Y_SRC, Y_VD, "bus")           # M2' unit: gate to vg, drain to vd
             arr_units.append((r, c))
 
 arr_x0 = ARR_X0
@@ -338,6 +339,7 @@ for xd in stripe_x(row_x[mid], U.drn):
 # array's vg strap
 x_vg = sub[2] + TAP_W + 0.5          # vg strap (Metal3), right of the rings
 x_va = sub[0] - TAP_W - 0.5          # va strap (Metal3), left of the rings
+x_vd = x_vg + 1.0                    # vd strap (Metal3), right of vg's
 yg = ROW_Y + Y_GATE
 rect(M2, row_x[ROW_DUMMIES] + GX0 - AX0 - 0.3, yg - h, x_vg + 0.3, yg + h)
 via2(x_vg, yg)
@@ -355,10 +357,17 @@ for r in range(arr_r):
         xs = ARR_X0 + ARR_DUMMY_RING * PX
         rect(M2, xs + GX0 - AX0 - 0.3, y + Y_GATE - h, x_vg + 0.3, y + Y_GATE + h)
         via2(x_vg, y + Y_GATE)
+        # vd bus: the row's drains, out right under vg's strap to vd's
+        xd0 = stripe_x(xs, U.drn)[0] - 0.3
+        rect(M2, xd0, y + Y_VD - h, x_vd + 0.3, y + Y_VD + h)
+        via2(x_vd, y + Y_VD)
 rect(M3, x_va - 0.3, ARR_Y0 + Y_SRC - 0.3, x_va + 0.3, edge_t)
 label(M3PIN, M3TXT, "va", x_va - 0.3, edge_t - 1.0, x_va + 0.3, edge_t)
 rect(M3, x_vg - 0.3, yg - 0.3, x_vg + 0.3, edge_t)
 label(M3PIN, M3TXT, "vg", x_vg - 0.3, edge_t - 1.0, x_vg + 0.3, edge_t)
+y_vd0 = ARR_Y0 + ARR_DUMMY_RING * PY + Y_VD
+rect(M3, x_vd - 0.3, y_vd0 - 0.3, x_vd + 0.3, edge_t)
+label(M3PIN, M3TXT, "vd", x_vd - 0.3, edge_t - 1.0, x_vd + 0.3, edge_t)
 # vss: the substrate ring
 label(M1PIN, M1TXT, "vss", sub[0] - TAP_W, sub[1] - TAP_W, sub[0], sub[1] + 1.0)
 
