@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 BENCHES := pulse noise decay tail idle swing startup shaper_q loop_shaper loop_replica \
 	margins overload supply
 
-.PHONY: sim test pytest signoff signoff-core $(BENCHES) linearity loop_preamp dr3 plots \
+.PHONY: sim test pytest signoff signoff-core $(BENCHES) linearity loop_preamp dr3 crossings plots \
 	datasheet enc_cdet gds lvs-klayout layout-png model-params model-transfer model-train
 
 # the channel at tt with a 5 fC pulse: gain and peaking time, ENC, power
@@ -43,6 +43,18 @@ linearity: gds
 CDET ?= 5e-13,1e-12
 loop_preamp: gds
 	$(SIM) $@ --corner $(CORNER) --at cdet=$(CDET)
+
+# the crossings (the architecture, Crossings): each block's shortest bench
+# once at tt and at every corner that benches/crossings.toml adds, outside
+# CI; the record, misses included, goes to doc/records/crossings.md
+CROSS_BENCHES := pulse shaper_q tail margins supply decay
+JOBS ?= 4
+crossings: gds
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner tt,$$(python3 scripts/crossings.py corners) \
+	    -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
+	    echo "crossings: signoff sim exited with $$? (a missed row exits 1; build/crossings.log)"
+	python3 scripts/crossings.py record --run build/crossings --out doc/records/crossings.md \
+	    --source "make crossings (signoff sim benches/crossings.toml $(CROSS_BENCHES) -j $(JOBS))"
 
 # DR3 of the design review: va - in and Rf over vdd at tt
 dr3: gds

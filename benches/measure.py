@@ -280,13 +280,25 @@ def _dir():
     return d
 
 
+def residual_pct(t, v, t_edge, base, peak, after=0.5e-6):
+    """What the pulse leaves on out a time after the injection edge: 100 *
+    (baseline - v(t_edge + after)) / peak, positive with the pulse's sign
+    (the pole-zero's slow path, RV8)."""
+    t = np.asarray(t, float)
+    if t[-1] < t_edge + after:
+        raise MeasureError(f"record ends {t[-1] - t_edge:.3g} s after the edge, short of {after:.3g} s")
+    return 100.0 * (base - float(np.interp(t_edge + after, t, np.asarray(v, float)))) / peak
+
+
 def post_pulse(d):
     w = read_wrdata(os.path.join(d, "pulse.dat"))
     (te, step), = injection_edges(w["time"], w["v(src)"])
     q = charge_of_step(step)
     base, peak, tp = negative_pulse(w["time"], w["v(out)"], te, window=1e-6)
+    res = residual_pct(w["time"], w["v(out)"], te, base, peak)
     return {"peak_mv": 1e3 * peak, "gain_mv_fc": 1e3 * peak / (q * 1e15),
-            "tpeak_ns": 1e9 * (tp - te), "baseline_v": base}
+            "tpeak_ns": 1e9 * (tp - te), "baseline_v": base,
+            "pz_residual_signed_pct": res, "pz_residual_pct": abs(res)}
 
 
 LEAVES = {"xpre": "preamp", "xfbc": "fbcore", "xfbb": "fbbias", "xpz": "polezero",

@@ -50,8 +50,9 @@ f. the transistor channel: 10 fC (a 0.2 V step on the 50 fF injection
 Peaks of model and transistors alike: baseline - min(out) (measure.py).
 
 Prints peak_err_pct (0 nA; the row), peak_err50_pct, peak_model_mv,
-peak_tr_mv, peak_model50_mv, peak_tr50_mv and each parameter in the
-interface's units. Any failed simulation, measurement, fit or model run
+peak_tr_mv, peak_model50_mv, peak_tr50_mv, each parameter in the
+interface's units, and pz_k_err_pct = 100 |k / kdc0 - 1| (the pole-zero's
+fast path against its slow path, RV8). Any failed simulation, measurement, fit or model run
 ends the bench with a message and exit status 1; nothing is printed then.
 """
 import concurrent.futures
@@ -594,6 +595,7 @@ def main():
         "cf_ff": 1e15 * p["cf"], "k": p["k"],
         "rf0_mohm": 1e-6 * p["rf0"], "rf50_mohm": 1e-6 * p["rf50"], "rf100_mohm": 1e-6 * p["rf100"],
         "kdc0": p["kdc0"], "kdc50": p["kdc50"], "kdc100": p["kdc100"], "tpre_ns": 1e9 * p["tpre"],
+        "pz_k_err_pct": 100 * abs(p["k"] / p["kdc0"] - 1),
         "rsh_kohm": 1e-3 * p["rsh"], "tau0_ns": 1e9 * p["tau0"], "q": p["q"],
         "tauz_ns": 1e9 * p["tauz"], "tau1_ns": 1e9 * p["tau1"], "sha0_v": p["sha0"],
         "gbuf": p["gbuf"], "out0_v": p["out0"], "enc_e": p["enc"],

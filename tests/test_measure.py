@@ -135,6 +135,29 @@ def test_no_pulse_is_an_error():
         m.negative_pulse(t, np.full_like(t, 0.6), 2e-6, 1e-6)
 
 
+@pytest.mark.parametrize("frac,tau", [(0.01, 1e-6), (0.002, 0.5e-6), (0.0, 1e-6)])
+def test_residual_of_a_known_slow_tail(frac, tau):
+    # a CR-RC^4 pulse of 50 mV plus a slow tail of frac x 50 mV with the pulse's
+    # sign, decaying with tau: 0.5 us after the edge it reads frac exp(-0.5us/tau)
+    t = np.arange(0, 4e-6, 0.5e-9)
+    x = np.clip((t - 2e-6) / 12.5e-9, 0, None)
+    slow = np.where(t >= 2e-6, frac * 0.05 * np.exp(-(t - 2e-6) / tau), 0.0)
+    v = 0.6 - 0.05 * (x / 4) ** 4 * np.exp(4 - x) - slow
+    base, peak, _ = m.negative_pulse(t, v, 2e-6, 1e-6)
+    res = m.residual_pct(t, v, 2e-6, base, peak)
+    want = 100 * frac * 0.05 * math.exp(-0.5e-6 / tau) / peak
+    assert res == pytest.approx(want, abs=2e-4)
+    # an overshoot of the baseline reads negative
+    res_up = m.residual_pct(t, 1.2 - v, 2e-6, 1.2 - base, peak)
+    assert res_up == pytest.approx(-want, abs=2e-4)
+
+
+def test_residual_past_the_record_is_an_error():
+    t = np.arange(0, 2.3e-6, 1e-9)
+    with pytest.raises(m.MeasureError, match="short"):
+        m.residual_pct(t, np.full_like(t, 0.6), 2e-6, 0.6, 0.05)
+
+
 def test_peak_and_time_of_known_pulse():
     t = np.arange(0, 4e-6, 1e-9)
     x = np.clip((t - 2e-6) / 12.5e-9, 0, None)

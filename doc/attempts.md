@@ -18,16 +18,16 @@ about 4.3 UT however deep in weak inversion (0.087 V at -40 C, 0.13 V at
 85 C: block deck, sg13_lv_nmos at 0.26 uA, widths 2 to 16 um at L = 4.2 um).
 
 1. Sink length matched to a 19-unit diode reference of the same unit
-   (front-end designer, release 0.2 cut): L = 4 um left the reference diode
+   (block deck and margins bench of the release 0.2 cut): L = 4 um left the reference diode
    19 mV at ff_hot; L = 4.2 um (kept) gives the sink 9 / 16 / 18 mV at
    ff_cold / tt / ff_hot and the diode 20 mV; L = 5 um took the sink 2 to
    3 mV lower at every corner.
 2. A wider fbcore unit, 2.3u x 4u (vg up, schematic run of the margins
-   bench, lead): the sink reads 11.5 / 20.0 / 22.2 mV at ff_cold / tt /
+   bench): the sink reads 11.5 / 20.0 / 22.2 mV at ff_cold / tt /
    ff_hot, and V_SD(M2') at ff_hot falls to 4.14 UT (from 4.28), eating the
    other row's room; not kept.
 3. Sink and reference four times wider (8u x 4.2u units, deeper in weak
-   inversion; margins and decay benches at ff_cold, tt, ff_hot, lead): the
+   inversion; margins and decay benches at ff_cold, tt, ff_hot): the
    sink reads 16.4 / 24.4 / 24.1 mV, but the diode reference falls 50 mV
    under V_DSsat at ff_hot (its V_GS 0.076 V) and I2' rises: Rf at ff_hot
    7.73 against 8.80 MOhm. A reference held at a V_DS of its own would need
@@ -42,28 +42,28 @@ Best figure: 8.9 mV at ff_cold; the sink stays above V_DSsat at every corner
 The rows ask a DC shift of out of at most 0.2 V/V of vdd and an in-band
 disturbance of a 20 mV supply step of at most 0.1 fC (the design review of
 release 0.1, RV5). The last signoff run reads 0.35 to 0.39 V/V and 0.13 to
-0.30 fC. With the shaper's lift divider on a quiet supply (shaper
-designer's scratch run) the DC shift is 0.001 to 0.004 V/V: the DC shift is
+0.30 fC. With the shaper's lift divider on a quiet supply (supply bench,
+scratch run) the DC shift is 0.001 to 0.004 V/V: the DC shift is
 the lift's alone. Analysis: sha's window at 1.08 V is ceilinged by the
 output cascode under the fold (vdd referred) and floored by the output
 sink and the 20 fC swing (vss referred); every level source but vdd
 (an NMOS V_GS, a PMOS V_SG, iref x rppd) reads high at the slow corners,
 where the window needs the level low.
 
-1. Mc's gate capacitor in the preamp returned wholly to vdd (front-end
-   designer): the preamp's own in-band charge doubled, 2.05 fC per 20 mV
+1. Mc's gate capacitor in the preamp returned wholly to vdd (supply bench,
+   scratch run): the preamp's own in-band charge doubled, 2.05 fC per 20 mV
    at tt against 0.93 fC with it to vss; kept split 1/3 to vdd, 2/3 to vss:
    0.10 to 0.19 fC from the preamp alone (Design failures, item 39).
 2. The lift's master four times wider, in weak inversion, divider ratio
-   0.39 (shaper designer): 0.33 V/V, but sha moved 33 mV between ss_cold
+   0.39 (supply bench, scratch run): 0.33 V/V, but sha moved 33 mV between ss_cold
    and ss_hot: 0.647 V at ss_cold and 0.688 V at ff_cold, under their
    floors of 0.667 and 0.709 V.
 3. A 5 uA copy of the bias current into the divider node, ratio 0.26
-   (shaper designer): 0.22 to 0.25 V/V, but iref x rppd reads 10 % high at
+   (supply bench, scratch run): 0.22 to 0.25 V/V, but iref x rppd reads 10 % high at
    the wcs resistor corner: with ss_hot under its ceiling, ff_cold lands
    51 mV under its floor.
 4. A linear fit of the level over the five corners from vdd, an NMOS V_GS,
-   a PMOS V_SG and iref x rppd (shaper designer): at 0.2 V/V it misses the
+   a PMOS V_SG and iref x rppd (operating points of a scratch deck): at 0.2 V/V it misses the
    window by 10 to 22 mV; at 0.30 V/V it fits with 2 to 14 mV to spare.
 
 In-band: with the lift quiet the channel still reads 0.118 fC at tt and

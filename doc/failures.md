@@ -1,8 +1,8 @@
 # Design failures
 
 Each failure met while designing digqpre: what failed, its cause, its fix.
-Figures are from schematic runs in the block designers' run folders or from
-the benches named; none is from an extracted layout.
+Figures are from schematic scratch runs of the blocks or from the benches
+named; none is from an extracted layout.
 
 ## Release 0.1
 
@@ -40,7 +40,7 @@ the benches named; none is from an extracted layout.
    ratio.
 9. **Lift compensation 17 % high.** DIBL of a 0.3 um copy. Fix: 2 um devices.
 10. **Q of 0.63 instead of 0.707.** The lift sink's output resistance was
-    only 120 kOhm, in parallel with the bridged-T midpoint (issue 4, case 3).
+    only 120 kOhm, in parallel with the bridged-T midpoint (second review of the plan, case 3).
     Fix: L = 2 um raised it to 0.28 MOhm; Q from the AC response is 0.69 to
     0.705 at tt.
 11. **Lift bias noise ~160 e-** through a 0.1 us gate filter. Fix: a 10 us
@@ -125,9 +125,9 @@ ff_hot and 1.21 % at ff_cold (limit 1 %), start-up 47.7 us at tt (limit
 
 ## Release 0.2
 
-### preamp, fbcore, fbbias, bias (issue 6: the review of release 0.1, RV1, RV2, RV3, RV5)
+### preamp, fbcore, fbbias, bias (the review of release 0.1, RV1, RV2, RV3, RV5)
 
-Figures from schematic channel runs of the issue-6 cut (`signoff sim` and scratch decks of
+Figures from schematic channel runs of the release 0.2 cut (`signoff sim` and scratch decks of
 the same cells), with the shaper's input finger set to the contract in a scratch copy;
 listed tt / ss_cold / ss_hot / ff_cold / ff_hot where five are given.
 
@@ -180,7 +180,7 @@ listed tt / ss_cold / ss_hot / ff_cold / ff_hot where five are given.
 ### shaper and buffer (the contract of release 0.2: M1's finger 2u x 0.4u, fold at vdd - 0.25 V)
 
 Figures are from the schematic channel with the preamp and fbbias cut to the
-contract by the shaper's designer (a scratch cut, not the preamp's own),
+contract in a scratch cut (not the preamp's own),
 `signoff sim signoff/digqpre.toml BENCH --corner C`, and from scratch decks
 named in the shaper's netlist.
 

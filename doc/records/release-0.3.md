@@ -51,7 +51,7 @@ sink, 8.9 mV of its 20 mV margin at ff_cold) and supply_dc and
 supply_inband (RV5: 0.35..0.39 V/V against 0.2; 0.13..0.30 fC against 0.1).
 Each stands in signoff/pending with its best figure, and its attempts are in
 "Attempts on rows still unmet" (three on margin_min, four on the supply
-rows). No out_of_reach was added: the rows stay pending for the lead.
+rows). No out_of_reach was added: that key is written only into the locked limits.
 Every locked row of the specification is met at every corner, the model row
 among them: 0.149 / 0.439 / 0.410 / 0.314 / 0.304 % at tt / ss_cold /
 ss_hot / ff_cold / ff_hot (model against the schematic channel with the
