@@ -45,13 +45,14 @@ loop_preamp: gds
 	$(SIM) $@ --corner $(CORNER) --at cdet=$(CDET)
 
 # the crossings (the architecture, Crossings): each block's shortest bench
-# once at tt and at every corner that benches/crossings.toml adds, outside
+# once at tt and at every corner that benches/crossings.toml adds (no
+# mismatch samples: those rows run at their own corners in CI), outside
 # CI; the record, misses included, goes to doc/records/crossings.md
 CROSS_BENCHES := pulse shaper_q tail margins supply decay
 JOBS ?= 4
 crossings: gds
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner tt,$$(python3 scripts/crossings.py corners) \
-	    -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
+	    --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	    echo "crossings: signoff sim exited with $$? (a missed row exits 1; build/crossings.log)"
 	python3 scripts/crossings.py record --run build/crossings --out doc/records/crossings.md \
 	    --source "make crossings (signoff sim benches/crossings.toml $(CROSS_BENCHES) -j $(JOBS))"

@@ -1,9 +1,11 @@
 fbcore core: pole-zero ratio of the drawn core, M3's current over k times M2's
 * fbcore alone (its extraction in sign-off). in, shin and va sit at the input's
 * level: the V_GS of the preamp's input finger at its current, made here by a
-* diode-connected finger (sg13_lv_nmos w=2u l=0.4u at 10.6 uA, the release-0.2
-* finger) at the corner's models and temperature, copied by ideal buffers.
-* I2' = 0.26 uA is sunk at vg (fbbias's sink, here ideal); pre is swept from 5 to
+* diode-connected finger (sg13_lv_nmos w=2u l=0.4u at 10.6 uA, as M1's) at the
+* corner's models and temperature, copied by ideal buffers. I2' = 0.26 uA is
+* sunk at vg with the drains of M2' (vd) tied to it (diodes, the sink ideal; in
+* the channel fbbias holds vd apart by a loop: the ratio of M3 to M2 does
+* not depend on how vg is set); pre is swept from 5 to
 * 200 mV above in. Zero-volt sources sense M2's drain current (at in) and M3's
 * (at shin). Figures (post: benches/core.py): ratio_err_pct, the largest
 * |I(M3) / (k I(M2)) - 1| over the sweep, in %. Every element but fbcore is a
