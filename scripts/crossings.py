@@ -29,6 +29,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CROSSINGS = os.path.join("benches", "crossings.toml")
 GAIN_ROW = "gain_tt"          # gain_mv_fc of the pulse bench, recorded at every corner
 GAIN_BOUNDS = (0.90, 1.10)    # the goals gain_fall and gain_rise
+RF_ROW = "rf_largest"         # rf_mohm of the decay bench, recorded at every corner
 
 
 class RecordError(RuntimeError):
@@ -157,6 +158,13 @@ def record(run, out, source):
                 misses.append(f"{n} at {c}: {fmt(v)} {unit} ({limit_text(row)})")
         unit = values[(n, corners[0])][1]
         lines.append(f"| {n} | {limit_text(row)} {unit} | " + " | ".join(cells) + " |")
+    if all((RF_ROW, c) in values for c in corners):
+        rf = [values[(RF_ROW, c)][0] for c in corners]
+        lines.append(f"| Rf from the decay, printed (rf_spread judges the five corners) | - | "
+                     + " | ".join(fmt(v) for v in rf) + " |")
+        lines += ["", f"Rf over the corners of this run: {min(rf):.4g} .. {max(rf):.4g} MOhm, "
+                  f"largest over smallest {max(rf) / min(rf):.3f} (printed; the goal rf_spread, 2.0, "
+                  "judges the five corners in signoff run)."]
     lines += ["", "## Misses", ""]
     lines += [f"- {m}" for m in misses] if misses else ["None: every row holds at every crossing."]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
