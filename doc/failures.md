@@ -353,3 +353,32 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     enc_cdet deck: a save list before .noise. Fix: every .noise first, the
     transients after it. `wrdata name_$var.dat` took `var.dat` as the
     variable's name; `{$var}` works.
+
+## Release 0.4
+
+### shaper and buffer
+
+Figures are from the schematic channel with fbcore's schematic
+(`signoff sim ... --schematic`), at the five corners and at the crossings of
+benches/crossings.toml.
+
+77. **The fold source XM2 at 15.5 mV over V_DSsat at a crossing** (ss MOS
+    with bcs passives, 1.08 V, 85 C, in the 20 fC edge; margins bench). The
+    fold's drop follows I Rx as the preamp's does, so the bcs rppd corner
+    shortens XM2's V_SD while 85 C raises its V_DSsat (2.4 uA per 4u/1u
+    finger). Fix: 170 fingers at ~1.6 uA with the diode XMpb and the copy
+    XMp2 at 6 fingers: 29 mV there. The lower density shrinks the mirror's
+    V_SD error, which moved shin - in by ~0.8 mV a finger: 171 fingers put
+    it at +2.3 mV at that crossing; 170 gives -1.54..+1.50 mV over the five
+    corners and the twelve crossings.
+78. **Longer lift devices for their 1/f noise** (XMr, XMr2 at 8u/8u, XMl at
+    four 8u/8u fingers, same W/L): the master's flicker share fell, but sha
+    rose 26 mV at tt (the longer master's V_GS is lower) and the ENC moved
+    only 156.3 -> 155.8 e- at tt, the sink's thermal noise (46 e- of its
+    55 e-) being the larger part. Reverted: retrimming b for the level would
+    move every corner's window for ~1 e-.
+79. **The leaves' headers had gone stale** (design review of release 0.3,
+    RV9): 30..40 lines of run figures, cuts and history above the shaper's
+    and the buffer's devices. Fix: a title line, ports and short reasons
+    beside the devices; the history is in items 42..62, the figures in the
+    datasheet.
