@@ -65,6 +65,34 @@ where the window needs the level low.
 4. A linear fit of the level over the five corners from vdd, an NMOS V_GS,
    a PMOS V_SG and iref x rppd (shaper designer): at 0.2 V/V it misses the
    window by 10 to 22 mV; at 0.30 V/V it fits with 2 to 14 mV to spare.
+5. A level free of vdd with the present swing (analysis on the tail,
+   pulse and margins benches at the five corners and the crossings of
+   benches/crossings.toml, schematic fbcore, release 0.4). sha's rest must
+   sit above 0.30 V plus its excursion with 20 fC at 50 nA (0.33..0.40 V:
+   about twice the final peak, since tau1 follows the amplifier, plus the
+   leakage's k I_leak S) and under both vdd - 0.35 V and XM3's room under
+   the fold through the injection edge. At 1.08 V this leaves ss_cold
+   0.657..0.730, ss_hot 0.629..0.694, ff MOS cold (bcs) 0.690..0.730, ff
+   MOS hot (bcs) 0.648..0.704, ss MOS with bcs cold 0.687..0.730 and hot
+   0.643..0.715, ff MOS hot with wcs 0.633..0.682 V; at 1.32 V the cold
+   floors reach 0.698 V. A level free of vdd must then lie within
+   0.698..0.730 V cold and 0.648..0.682 V hot at every MOS and passive
+   corner: 32 and 34 mV for the whole process spread of its reference,
+   against a 3 sigma of ~13 mV of sha's lowest level in 20 mismatch
+   samples (ff MOS, 1.08 V, 85 C). Not built: the window is the swing's,
+   and the present level misses it at ff MOS and 1.08 V (lowest sha 0.236
+   and 0.262 V, row sha_room_pulse) whatever its vdd slope.
+6. Gain after sha, so that sha swings about half (analysis, not built):
+   the bridged-T at half S and twice C2 and C3 (same tau0, Q, and sha's
+   swing halved), then a non-inverting stage of gain 2 set by a resistor
+   ratio, before tau1 so that tau1 filters its noise. Its cost by hand: RT's
+   share x sqrt 2 (52 -> ~74 e- at tt), the stage's own white noise through
+   tau1 alone ~25..40 e- at 1 mS of input gm, ~0.1 mA; an input pair must
+   take sha from ~0.50 V down to 0.30 V at 1.08 V, which an NMOS pair
+   (V_GS + V_DSsat ~0.55 V at ss_cold) misses and a wide PMOS pair (at
+   most vdd - V_SG - V_DSsat ~0.43..0.51 V) meets with no margin; its loop is not crossed by the loop
+   bench's break point (the gate of XM1), so its stability would need a
+   bench of its own. Not built in this release.
 
 In-band: with the lift quiet the channel still reads 0.118 fC at tt and
 0.221 fC at ff_hot, mostly the front end's (attempt 1). Best figures: 0.35

@@ -382,3 +382,26 @@ benches/crossings.toml.
     and the buffer's devices. Fix: a title line, ports and short reasons
     beside the devices; the history is in items 42..62, the figures in the
     datasheet.
+80. **The follower's drain on an RC to keep a supply step out of sho**
+    (supply bench at ff_hot, each block's supply stepped alone in a scratch
+    deck: buffer 1.02 mV at out in 200 ns, 0.14 fC; shaper 1.24 mV; the rest
+    of the channel 1.63 mV). With the follower's drain on a quiet supply the
+    buffer's share fell to 0.01 mV: the step couples through the follower's
+    gate-drain capacitance into sho, whose only other load is tau1. The
+    drain through 10k with 30 pF of NMOS gate cut the buffer's share to
+    0.39 mV, but the follower's gain fell 1.3 % at tt and 1.8 % at ss_hot
+    (its output conductance at 0.2 V less V_DS), which the gain rows cannot
+    spare; a cascode NMOS on that drain has no room at 1.08 V (its source
+    sits V_GS plus body effect, ~0.55 V at ss_hot, under its gate).
+    Reverted; open.
+81. **A supply step put a fast charge into shin** (the same scratch deck,
+    shaper alone: -0.85 mV at out 50..80 ns after the step, a shaped pulse,
+    then the lift's slow rise). With XM3's gate capacitor all to vdd the
+    fold follows vdd at once, and XM1's drain couples it into shin; with it
+    all to vss the pulse came out +1.6 mV. Fix: 0.65 of the capacitor to vdd
+    and 0.35 to vss (XCfc, XCfc2): the fast part is gone (<= 0.14 mV) and
+    the shaper's share is the lift's slope alone, 0.65 mV in 200 ns. The
+    channel's figure (supply bench) fell where it was worst, 0.30 -> 0.22 fC
+    at ff_hot and 0.43 -> 0.31 fC at ss MOS with bcs passives, 85 C, but rose
+    at ss_cold (0.14 -> 0.20 fC), ss_hot (0.17 -> 0.22 fC) and the wcs
+    crossings: the old pulse had offset part of the front end's share.
