@@ -405,3 +405,13 @@ benches/crossings.toml.
     at ff_hot and 0.43 -> 0.31 fC at ss MOS with bcs passives, 85 C, but rose
     at ss_cold (0.14 -> 0.20 fC), ss_hot (0.17 -> 0.22 fC) and the wcs
     crossings: the old pulse had offset part of the front end's share.
+82. **The gain moves 2.7 % from 1.08 to 1.32 V at tt** (pulse bench, -1.5 /
+    +1.2 % against 1.2 V; a scratch deck of the same run split it: pre's
+    step +1.15 %, sha over pre +1.3 %, of it the shaper's DC transimpedance
+    +0.6 % with the loop gain, tau1 -0.7 % as its NMOS gate grows with sho's
+    level, the follower +0.9 %). A follower at L = 2u (320u wide) did not
+    help: the span stayed 3.1 %, the gain fell to 6.0 mV/fC and the peaking
+    rose to 62 ns (its gate in tau1). Reverted; open, with sho's level on vdd.
+83. **tau1's resistor at 1/1.3 with its capacitors x1.3** (its kT/C share):
+    ENC -0.5 e- at tt and -0.7 e- at ss_hot, the gain -0.8 %, the ss_hot
+    tail 0.13 -> 0.33 %. Reverted.
