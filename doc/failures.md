@@ -353,3 +353,65 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     enc_cdet deck: a save list before .noise. Fix: every .noise first, the
     transients after it. `wrdata name_$var.dat` took `var.dat` as the
     variable's name; `{$var}` works.
+
+## Release 0.4
+
+### shaper and buffer
+
+Figures are from the schematic channel with fbcore's schematic
+(`signoff sim ... --schematic`), at the five corners and at the crossings of
+benches/crossings.toml.
+
+77. **The fold source XM2 at 15.5 mV over V_DSsat at a crossing** (ss MOS
+    with bcs passives, 1.08 V, 85 C, in the 20 fC edge; margins bench). The
+    fold's drop follows I Rx as the preamp's does, so the bcs rppd corner
+    shortens XM2's V_SD while 85 C raises its V_DSsat (2.4 uA per 4u/1u
+    finger). Fix: 170 fingers at ~1.6 uA with the diode XMpb and the copy
+    XMp2 at 6 fingers: 29 mV there. The lower density shrinks the mirror's
+    V_SD error, which moved shin - in by ~0.8 mV a finger: 171 fingers put
+    it at +2.3 mV at that crossing; 170 gives -1.54..+1.50 mV over the five
+    corners and the twelve crossings.
+78. **Longer lift devices for their 1/f noise** (XMr, XMr2 at 8u/8u, XMl at
+    four 8u/8u fingers, same W/L): the master's flicker share fell, but sha
+    rose 26 mV at tt (the longer master's V_GS is lower) and the ENC moved
+    only 156.3 -> 155.8 e- at tt, the sink's thermal noise (46 e- of its
+    55 e-) being the larger part. Reverted: retrimming b for the level would
+    move every corner's window for ~1 e-.
+79. **The leaves' headers had gone stale** (design review of release 0.3,
+    RV9): 30..40 lines of run figures, cuts and history above the shaper's
+    and the buffer's devices. Fix: a title line, ports and short reasons
+    beside the devices; the history is in items 42..62, the figures in the
+    datasheet.
+80. **The follower's drain on an RC to keep a supply step out of sho**
+    (supply bench at ff_hot, each block's supply stepped alone in a scratch
+    deck: buffer 1.02 mV at out in 200 ns, 0.14 fC; shaper 1.24 mV; the rest
+    of the channel 1.63 mV). With the follower's drain on a quiet supply the
+    buffer's share fell to 0.01 mV: the step couples through the follower's
+    gate-drain capacitance into sho, whose only other load is tau1. The
+    drain through 10k with 30 pF of NMOS gate cut the buffer's share to
+    0.39 mV, but the follower's gain fell 1.3 % at tt and 1.8 % at ss_hot
+    (its output conductance at 0.2 V less V_DS), which the gain rows cannot
+    spare; a cascode NMOS on that drain has no room at 1.08 V (its source
+    sits V_GS plus body effect, ~0.55 V at ss_hot, under its gate).
+    Reverted; open.
+81. **A supply step put a fast charge into shin** (the same scratch deck,
+    shaper alone: -0.85 mV at out 50..80 ns after the step, a shaped pulse,
+    then the lift's slow rise). With XM3's gate capacitor all to vdd the
+    fold follows vdd at once, and XM1's drain couples it into shin; with it
+    all to vss the pulse came out +1.6 mV. Fix: 0.65 of the capacitor to vdd
+    and 0.35 to vss (XCfc, XCfc2): the fast part is gone (<= 0.14 mV) and
+    the shaper's share is the lift's slope alone, 0.65 mV in 200 ns. The
+    channel's figure (supply bench) fell where it was worst, 0.30 -> 0.22 fC
+    at ff_hot and 0.43 -> 0.31 fC at ss MOS with bcs passives, 85 C, but rose
+    at ss_cold (0.14 -> 0.20 fC), ss_hot (0.17 -> 0.22 fC) and the wcs
+    crossings: the old pulse had offset part of the front end's share.
+82. **The gain moves 2.7 % from 1.08 to 1.32 V at tt** (pulse bench, -1.5 /
+    +1.2 % against 1.2 V; a scratch deck of the same run split it: pre's
+    step +1.15 %, sha over pre +1.3 %, of it the shaper's DC transimpedance
+    +0.6 % with the loop gain, tau1 -0.7 % as its NMOS gate grows with sho's
+    level, the follower +0.9 %). A follower at L = 2u (320u wide) did not
+    help: the span stayed 3.1 %, the gain fell to 6.0 mV/fC and the peaking
+    rose to 62 ns (its gate in tau1). Reverted; open, with sho's level on vdd.
+83. **tau1's resistor at 1/1.3 with its capacitors x1.3** (its kT/C share):
+    ENC -0.5 e- at tt and -0.7 e- at ss_hot, the gain -0.8 %, the ss_hot
+    tail 0.13 -> 0.33 %. Reverted.
