@@ -93,6 +93,20 @@ where the window needs the level low.
    most vdd - V_SG - V_DSsat ~0.43..0.51 V) meets with no margin; its loop is not crossed by the loop
    bench's break point (the gate of XM1), so its stability would need a
    bench of its own. Not built in this release.
+7. tau1 before the amplifier, so that sha is the final shape (built in a
+   scratch copy and run: pulse, tail and noise benches at tt, release 0.4's
+   leaves with the extracted fbcore): a 23.4 kOhm rppd in series with C1
+   (R C1 = 38 ns) in the pole-zero, the shaper's tau1 resistor and
+   capacitors taken out (sho = sha). sha's swing per mV at out fell by
+   ~20 % (lowest sha 0.375 V at tt with 20 fC at 50 nA, out's 20 fC peak
+   234 mV against ~142 mV), but ENC rose from 157 to 181 e- at tt: the
+   series resistor adds 55 e- (its noise drives C1 = k Cf, an input series
+   noise of e_n Cf / C_in), and RT's share rose from 52 to 79 e- since
+   nothing filters the shaper's own noise after sha any more; and the
+   undershoot after 20 fC at 50 nA read 6.9 %: at 50 nA M3 carries the
+   charge within ~80 ns, straight into shin past the new pole, so the
+   shaper's zero shows. Not kept (ENC would pass 200 e- at ff_hot; the
+   undershoot row fails).
 
 In-band: with the lift quiet the channel still reads 0.118 fC at tt and
 0.221 fC at ff_hot, mostly the front end's (attempt 1). Best figures: 0.35
