@@ -1,4 +1,4 @@
-digqpre shaper_q: Q of the shaper from its AC response (issue 4, case 3)
+digqpre shaper_q: Q of the shaper from its AC response (second review of the plan, case 3)
 * A 1 A AC current into shin (the shaper's virtual ground, loaded by the
 * channel's C1 and M3 as in operation) and sha's response, from 1 kHz to
 * 1 GHz; the post (benches/measure.py shaper_q) fits

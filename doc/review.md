@@ -15,7 +15,7 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot.
 
 | id | finding | run | figure (schematic, extracted core) | status |
 |---|---|---|---|---|
-| RV1 | above full scale the output folds back | overload bench: 5, 10, 20, 40, 60, 100, 150, 200 fC 10 us apart, then 5 fC 5 us after 200 fC; rows overload_monotonic, overload_recovery | largest fall of the peak 0 at every corner (200 fC reads 435 mV at tt against 131 mV for 20 fC); the 5 fC pulse after 200 fC within 0.030 / 0.023 / 0.023 / 0.044 / 0.047 %; largest V_SG of M2 and M3 0.88 / 0.91 / 0.84 / 0.98 / 0.76 V | closed by its run: the 2u x 4u unit (W/L 0.5) sinks 71 to 157 uA at 200 fC, within what the output stage gives, and pre never falls below in. The architecture's "M2 and M3 stay out of strong inversion" is not met above ~60 fC: a clamp that is off at pre - in = 0.32 V (20 fC on 50 nA) and on by 0.45 V is beyond a MOS's 70 to 90 mV per decade (front-end designer's analysis, Design failures, item 31) |
+| RV1 | above full scale the output folds back | overload bench: 5, 10, 20, 40, 60, 100, 150, 200 fC 10 us apart, then 5 fC 5 us after 200 fC; rows overload_monotonic, overload_recovery | largest fall of the peak 0 at every corner (200 fC reads 435 mV at tt against 131 mV for 20 fC); the 5 fC pulse after 200 fC within 0.030 / 0.023 / 0.023 / 0.044 / 0.047 %; largest V_SG of M2 and M3 0.88 / 0.91 / 0.84 / 0.98 / 0.76 V | closed by its run: the 2u x 4u unit (W/L 0.5) sinks 71 to 157 uA at 200 fC, within what the output stage gives, and pre never falls below in. The architecture's "M2 and M3 stay out of strong inversion" is not met above ~60 fC: a clamp that is off at pre - in = 0.32 V (20 fC on 50 nA) and on by 0.45 V is beyond a MOS's 70 to 90 mV per decade (analysis in Design failures, item 31) |
 | RV2 | M2' out of saturation at ff_hot; Rf follows the threshold there | margins bench: m2p_vsd_ut, vg_v; decay; rows m2p_saturation, vg_level, rf_spread | V_SD(M2') 9.3 / 17.3 / 7.4 / 12.6 / 4.28 UT (0.84 UT at ff_hot in release 0.1); vg 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V; I2' from a sink of the reference's length; Rf 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm, rf_spread 1.72 (1.90 in release 0.1) | closed: M1's current density doubled (finger 2u x 0.4u, in up ~70 mV) and the unit cut to 2u x 4u. The I2' sink's own margin is open under RV3 |
 | RV3 | gain-setting devices under V_DSsat at rest at ff_hot | margins bench: V_DS - V_DSsat of every signal and mirror device at rest and through 20 fC at 0 and 50 nA (table in its run folder); row margin_min; shaper_q at every corner | least margin 16.2 / 25.0 / 22.8 / 8.9 / 17.8 mV: the I2' sink (fbbias XMsk1) at every corner but ss_hot, where it is the preamp's Mc; every other device >= 20 mV (release 0.1: -79 mV at ff_hot); Q 0.692 / 0.693 / 0.693 / 0.688 / 0.690 | open on the I2' sink alone (pending, Attempts on rows still unmet: the window between V_SD(M2') >= 4 UT at ff_hot and vg at ff_cold is a few mV); the rest closed |
 | RV4 | undershoot in mismatch up to 1.88 % at ss_hot | tail, and 20 mismatch samples at ss_hot (row undershoot_mismatch_ss_hot) and at tt (locked row) | nominal 0 / 0.28 / 0.15 / 0 / 0 %; 20 samples at ss_hot at most 0.33 %, at tt at most 0.10 % | closed: tau1's resistor doubled with half its capacitor and the gain scaled in the bridged-T (Design failures, item 51, 60) |
@@ -27,12 +27,12 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot.
 |---|---|---|---|---|
 | DR1 | vg below vss; the I2' sink drops out | margins bench (vg_v, the sink's margin, m2p_vsd_ut); decay; rf_spread | vg 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V (>= 0.10 V at every corner); the sink above V_DSsat at every corner, by 16.2 / 25.0 / 36.2 / 8.9 / 17.8 mV; rf_spread 1.72 | closed on its limits; the level table's 50 mV margin on vg is not reached (6 mV at ff_cold), and the sink's 20 mV (RV3) is open |
 | DR2 | pre out of headroom at 1.08 V, -40 C | tail (20 fC, 50 nA) and linearity at ss_cold | max pre 0.696 V at ss_cold, vdd - max(pre) 384 mV (>= 300, row pre_room); INL 0.54 % / 0.38 % at 0 / 50 nA | closed. in rests at 0.468 V at ss_cold, inside the level table's 0.48 V but not its 50 mV margin (raised for RV2) |
-| DR3 | va tracks in at one V_DS only | pulse at tt, vdd sweep; pulse at every corner | va - in -0.45 mV at tt; -0.42 / -0.45 / -0.47 mV and Rf 7.95 / 7.92 / 7.91 MOhm at 1.08 / 1.20 / 1.32 V (front-end designer's run of the same cut); at the five corners -0.45 / +0.85 / -0.33 / -0.52 / -1.73 mV; shin - in +0.31 / -0.40 / +1.22 / -0.90 / +0.94 mV | closed |
-| DR4 | a series R1 after M3 breaks the nonlinear pole-zero | linearity and tail at 0 and 50 nA; slope at 50 nA over 0 nA | no R1. INL <= 0.80 % (ff_cold, 0 nA); undershoot <= 0.28 %; linearity slope at 50 nA over 0 nA +4.8 / +3.5 / +4.4 / +4.4 / +6.3 %; the 100 nA stretch row (swing) 5.9 / 4.3 / 5.6 / 5.4 / 8.0 % | open: the review asks 1 %. A scratch run of the shaper's designer, an ideal shaper behind a preamp cut to the release 0.2 contract, gave +2.2 to 3.5 %, so the shaper's virtual ground is not the cause; the cause upstream is not found |
-| DR5 | shaper-side noise three times its allowance | noise at tt and ss_hot, ENC share of each leaf beside enc_e | ENC 156 / 136 / 172 / 139 / 175 e- (<= 200); shares at tt: shaper 108 (the two RT 52), preamp 84, fbcore 66, buffer 37, bias 10 e- | open on its budget: RT and lift ~82 e- at tt against 65 e- (lift sink 55 and its resistor 32, RT1 38, RT2 35 e-, shaper designer's noise run at tt). ENC is met at every corner; the stretch 150 e- is missed at tt, ss_hot and ff_hot |
+| DR3 | va tracks in at one V_DS only | pulse at tt, vdd sweep; pulse at every corner | va - in -0.45 mV at tt; -0.42 / -0.45 / -0.47 mV and Rf 7.95 / 7.92 / 7.91 MOhm at 1.08 / 1.20 / 1.32 V (vdd sweep of the pulse and decay benches on the same cut); at the five corners -0.45 / +0.85 / -0.33 / -0.52 / -1.73 mV; shin - in +0.31 / -0.40 / +1.22 / -0.90 / +0.94 mV | closed |
+| DR4 | a series R1 after M3 breaks the nonlinear pole-zero | linearity and tail at 0 and 50 nA; slope at 50 nA over 0 nA | no R1. INL <= 0.80 % (ff_cold, 0 nA); undershoot <= 0.28 %; linearity slope at 50 nA over 0 nA +4.8 / +3.5 / +4.4 / +4.4 / +6.3 %; the 100 nA stretch row (swing) 5.9 / 4.3 / 5.6 / 5.4 / 8.0 % | open: the review asks 1 %. A scratch run with an ideal shaper behind a preamp cut to the release 0.2 contract, gave +2.2 to 3.5 %, so the shaper's virtual ground is not the cause; the cause upstream is not found |
+| DR5 | shaper-side noise three times its allowance | noise at tt and ss_hot, ENC share of each leaf beside enc_e | ENC 156 / 136 / 172 / 139 / 175 e- (<= 200); shares at tt: shaper 108 (the two RT 52), preamp 84, fbcore 66, buffer 37, bias 10 e- | open on its budget: RT and lift ~82 e- at tt against 65 e- (lift sink 55 and its resistor 32, RT1 38, RT2 35 e-, noise bench's per-device shares at tt). ENC is met at every corner; the stretch 150 e- is missed at tt, ss_hot and ff_hot |
 | DR6 | a PMOS follower shifts up while the pulse goes down | tail at every corner | NMOS source follower; min sha 0.334 / 0.320 / 0.345 / 0.325 / 0.342 V (row >= 0.30), min out 0.280 / 0.180 / 0.277 / 0.286 / 0.368 V (row >= 0.15) | closed; out's margin at ss_cold is 30 of 50 mV |
-| DR7 | the gain row over its limit by physics | pulse at every corner; gain_rise, gain_fall | 7.12 / 6.94 / 6.54 / 7.72 / 7.21 mV/fC; gain_rise 1.084, gain_fall 0.919 | closed on its goals. The preamp's open-loop gain is 51 / - / 50 / 53 / 48 dB (loop_preamp's low-frequency loop gain at 1 pF, front-end designer's runs), under the plan's 60 dB: at ff_hot pre rests at 0.296 V, room for one saturated sink only |
-| DR8 | undershoot_pct as first written measures the pulse | pytest on tests/cases/tail_1p5pct.dat; the planted fault M3 = 1 unit | the case reads 1.500 %; the fault (schematic and layout alike) reads 34.5 % at tt (front-end designer's run) and is caught by signoff's faults check | closed |
+| DR7 | the gain row over its limit by physics | pulse at every corner; gain_rise, gain_fall | 7.12 / 6.94 / 6.54 / 7.72 / 7.21 mV/fC; gain_rise 1.084, gain_fall 0.919 | closed on its goals. The preamp's open-loop gain is 51 / - / 50 / 53 / 48 dB (loop_preamp's low-frequency loop gain at 1 pF), under the plan's 60 dB: at ff_hot pre rests at 0.296 V, room for one saturated sink only |
+| DR8 | undershoot_pct as first written measures the pulse | pytest on tests/cases/tail_1p5pct.dat; the planted fault M3 = 1 unit | the case reads 1.500 %; the fault (schematic and layout alike) reads 34.5 % at tt (tail bench on the patched copy) and is caught by signoff's faults check | closed |
 | DR9 | peaking reaches 70 ns at ss_hot | pulse at every corner | tpeak 55.6 / 61.0 / 66.8 / 45.5 / 50.3 ns | closed on the row (35 to 70 ns); ss_hot is 1.8 ns over the review's 38..65 ns window |
 | DR10 | recovery from pre below in is slow | startup at every corner | 14.6 / 16.3 / 17.9 / 11.6 / 13.0 us (<= 20 us) | closed |
 
