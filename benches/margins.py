@@ -20,13 +20,13 @@ Devices left out, each for a reason printed in the table:
 - a diode across a resistor of its own leaf: a start-up speed-up diode, off
   (|V_DS| = I R ~ 0) except when the filter is far from its level;
 - fbcore: M2 and M3 are triode by design (the feedback resistor and its
-  scaled copy at V_DS ~ 0), M2' is the diode array whose V_SD is printed
+  scaled copy at V_DS ~ 0), M2' is the replica array whose V_SD is printed
   as m2p_vsd_ut, its dummies are off; with an extracted core its devices
-  are renumbered, so its nets are read instead (va - vg).
+  are renumbered, so its nets are read instead (va - vd).
 
 Figures: margin_min_mv (least margin of any listed device, anywhere in the
 records), margin_rest_mv (least at rest with no leakage), m2p_vsd_ut (V_SD of
-the M2' diodes at rest over UT at the corner's temperature, RV2: >= 4), vg_v
+M2', va - vd, at rest over UT at the corner's temperature, RV2: >= 4), vg_v
 (the common gate at rest, >= 0.10 V for the I2' sink), vg_min_v (its lowest
 in the records). The device with the least margin is named in a comment line
 and the whole table is written to margins.txt in the run folder.
@@ -61,12 +61,12 @@ XCadc out 0 cap_cmim w=25.8u l=25.8u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(xdut.va) v(xdut.vg) {saves}
+save v(src) v(xdut.va) v(xdut.vg) v(xdut.vd) {saves}
 tran 1n 7.2u 0 2n
-wrdata margins0.dat v(src) v(xdut.va) v(xdut.vg) {saves}
+wrdata margins0.dat v(src) v(xdut.va) v(xdut.vg) v(xdut.vd) {saves}
 alter ileak dc = 50n
 tran 1n 7.2u 0 2n
-wrdata margins50.dat v(src) v(xdut.va) v(xdut.vg) {saves}
+wrdata margins50.dat v(src) v(xdut.va) v(xdut.vg) v(xdut.vd) {saves}
 .endc
 .end
 """
@@ -238,7 +238,7 @@ def main():
         all0 = least_margins(w0, devices, 0.2e-6)
         all50 = least_margins(w50, devices, 0.2e-6)
         ut = KB_Q * (temp + 273.15)
-        vsd = float(np.mean(w0["v(xdut.va)"][sel] - w0["v(xdut.vg)"][sel]))
+        vsd = float(np.mean(w0["v(xdut.va)"][sel] - w0["v(xdut.vd)"][sel]))
         vg = float(np.mean(w0["v(xdut.vg)"][sel]))
         vg_min = float(min(np.min(w0["v(xdut.vg)"]), np.min(w50["v(xdut.vg)"])))
     except (MeasureError, KeyError) as exc:

@@ -11,8 +11,8 @@
 .subckt digqpre in out iref vdd vss
 Xbias iref ib_pre ib_fb ib_sh ib_buf vdd vss bias ; 10 uA to each block
 Xpre  in pre ib_pre vdd vss preamp                ; charge amplifier, Cf 100 fF
-Xfbc  in pre shin vg va vg vss fbcore             ; M2 (Rf), M3 (k units), M2' (n units); M2' drains at vg: diodes
-Xfbb  va vg ib_fb vdd vss fbbias                  ; va = V_GS(M1) replica, I2' sink at vg
+Xfbc  in pre shin vg va vd vss fbcore             ; M2 (Rf), M3 (k units), M2' (n units) from va to vd
+Xfbb  va vg vd ib_fb vdd vss fbbias               ; va = V_GS(M1) replica, I2' sink at vd, vg from its loop
 Xpz   pre shin polezero                           ; C1 = k units of Cf's capacitor
 Xsh   shin sho ib_sh vdd vss shaper               ; bridged-T shaper and tau1 lowpass
 Xbuf  sho out ib_buf vdd vss buffer               ; source follower to the ADC capacitor
@@ -22,7 +22,8 @@ Cw_in   in   vss 10f ; M1 gate to fbcore.M2 and Cf, ~80 um
 Cw_pre  pre  vss 15f ; preamp output to fbcore.M2/M3 and polezero, ~120 um
 Cw_shin shin vss 10f ; fbcore.M3 and polezero to the shaper input, ~80 um
 Cw_va   va   vss 5f  ; fbbias to fbcore.M2' well and source
-Cw_vg   vg   vss 5f  ; fbbias sink to the fbcore gates
+Cw_vg   vg   vss 5f  ; fbbias loop output to the fbcore gates
+Cw_vd   vd   vss 5f  ; fbcore.M2' drains to the fbbias sink
 Cw_sho  sho  vss 5f  ; shaper tau1 output to the follower gate
 Cw_out  out  vss 15f ; follower to the channel's output pin
 Cw_ib1  ib_pre vss 5f ; bias lines, ~50 um each

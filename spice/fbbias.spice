@@ -21,7 +21,7 @@
 *   saturated at ff_hot (its V_GS is 0.164 V there, 20 mV over V_DSsat), which forbids a unit
 *   deep enough in weak inversion to give the sink 20 mV at ff_cold and tt; see the report of
 *   issue 6 (the window is set by the contract's V_GS(M1) and M2's threshold tempco).
-.subckt fbbias va vg ib vdd vss
+.subckt fbbias va vg vd ib vdd vss
 * --- input branch: as preamp's (Rb, Mb) ---
 XRb   vdd sb vss rppd w=1u l=15.98u              ; 4.2 kohm, 42 mV, as preamp Rb
 XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; plain diode, as preamp's Mb (2 x 8u fingers at 5 uA)
@@ -45,7 +45,10 @@ XMb1  nr ib sb1 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
 * 1u x 2u mirrored a 1 um-long diode, I2' 0.221..0.295 uA; now 0.233..0.276 uA). L 4.2u keeps
 * this diode saturated at ff_hot (V_GS 0.164 V, V_DSsat 0.143 V, 20 mV); 4u gave 19 mV, 5u
 * took the sink's margin down 2..3 mV at every corner
-XMr   nr nr vss vss sg13_lv_nmos w=38u l=4.2u ng=19
+XMr   nr ng vss vss sg13_lv_nmos w=152u l=4.2u ng=76
+XR1   nr ng vss rppd w=0.5u l=673u               ; 350 kohm
+XR2   ng vss vss rppd w=0.5u l=962u              ; 500 kohm
+XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF
 * --- branch B2: 5 uA -> degenerated NMOS reference nb (as the preamp's Mnd) ---
 XRb2  vdd sb2 vss rppd w=1u l=32.24u
 XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1
@@ -57,9 +60,15 @@ XRy   sx vss vss rppd w=0.5u l=505.5u            ; 260 kohm, as preamp
 XMcr  vcp vcp sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; as preamp's Mcr
 XMnx  vcp nb snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink, as preamp's Mnx
 XRnx  snx vss vss rppd w=1u l=84.9u
-* --- I2' sink and vg decoupling ---
-* one unit at I2' = 5 uA / 19: R_f = n UT / I2' (decay: 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm,
-* spread 1.72); V_DS = vg, V_DSsat 0.121 / 0.096 / 0.143 / 0.097 / 0.143 V
-XMsk1 vg nr vss vss sg13_lv_nmos w=2u l=4.2u ng=1
-XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: vg moves <= 0.8 mV with 20 fC at 0 and 50 nA (margins bench, vg_v - vg_min_v)
+* --- I2' sink at vd, and the vg loop ---
+XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4
+* vg loop: a PMOS pair, Mpa (gate va) 24 times Mpb (gate vd), balances at va - vd ~ n UT ln 24
+XRt   vdd st vss rppd w=1u l=15.98u              ; 4.2 kohm, as Rb
+XMt   t ib st vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; tail 10 uA, a copy of Mb
+XMpa  vg va t t sg13_lv_pmos w=256u l=0.5u ng=32
+XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4
+XRg   vg vss vss rppd w=0.5u l=127.5u            ; 65 kohm
+XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF
+XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm
+XCvd  zd vss cap_cmim w=57.7u l=57.7u            ; 5 pF
 .ends fbbias
