@@ -28,16 +28,16 @@ XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; plain diode, as preamp's Mb 
 * --- replica of M1's branch ---
 * M4r: 3 of M4's fingers; its resistor trimmed (2.28 kohm, not 42 mV/15 uA) so that
 * M4r = M1's 10.6 uA per finger + the 5.1 uA sink + I2' drawn from va: 15.90 uA at tt
-XR4r  vdd s4r vss rppd w=1u l=8.55u
-XM4r  foldr ib s4r vdd sg13_lv_pmos w=24u l=0.5u ng=3 ; V_SD 0.217 / 0.201 / 0.208 / 0.225 / 0.231 V, as M4
-XM1r  foldr va vss vss sg13_lv_nmos w=2u l=0.4u ng=1 ; one contract finger: 10.54 / 10.57 / 10.58 / 10.48 / 10.53 uA, drain at the fold level
+XR4r  vdd s4r vss rppd w=1u l=15.98u m=18
+XM4r  foldr ib s4r vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; V_SD 0.217 / 0.201 / 0.208 / 0.225 / 0.231 V, as M4
+XM1r  foldr va vss vss sg13_lv_nmos w=32u l=0.4u ng=16 ; one contract finger: 10.54 / 10.57 / 10.58 / 10.48 / 10.53 uA, drain at the fold level
 XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr = fold within 2.3 mV at every corner; closes the unity-feedback loop into va
 * replica sink: one unit of the preamp's sink (Mnd-like, 22 kohm) from the degenerated
 * reference nb; a weak-inversion mirror from nr gave +15..27 % (DIBL at V_DS = va against the
 * diode's V_GS) and va 5 mV under in
 XMnsr va nb sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5.1 uA, V_DS = va: 36 mV margin at ff_hot, as the preamp's Mns
 XRsr  sr vss vss rppd w=1u l=84.9u               ; 22 kohm
-XCva  va vss cap_cmim w=26u l=26u                ; 1 pF: dominant pole of the replica loop
+XCva  va vss cap_cmim w=52u l=52u                ; 4 pF: dominant pole of the replica loop
 * --- branch B1: 5 uA -> the I2' reference diode nr ---
 XRb1  vdd sb1 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA
 XMb1  nr ib sb1 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
