@@ -65,7 +65,7 @@ XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4
 * vg loop: a PMOS pair, Mpa (gate va) 24 times Mpb (gate vd), balances at va - vd ~ n UT ln 24
 XRt   vdd st vss rppd w=1u l=15.98u              ; 4.2 kohm, as Rb
 XMt   t ib st vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; tail 10 uA, a copy of Mb
-XMpa  vg va t t sg13_lv_pmos w=256u l=0.5u ng=32
+XMpa  vg va t t sg13_lv_pmos w=272u l=0.5u ng=34
 XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4
 XRg   vg vss vss rppd w=0.5u l=127.5u            ; 65 kohm
 XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF
