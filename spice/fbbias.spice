@@ -1,54 +1,33 @@
-* fbbias -- va (replica of V(in)) and vg (I2' sink through fbcore.M2') for digqpre
-* Release 0.2 cut (issue 6: the review of release 0.1, RV2, RV3). Figures: schematic, channel
-* runs of this cut (signoff sim and op scratch decks of the same cells), listed
-* tt / ss_cold / ss_hot / ff_cold / ff_hot.
-* va: a replica of the preamp's input branch: one contract finger of M1 (2u x 0.4u) at the
-*     preamp's current per finger, its drain at the preamp's fold level (same branch-C law),
-*     fed like the preamp (plain-diode mirror Mb, degenerated M4 slice, PMOS cascode from a
-*     replica vcp, degenerated NMOS sink), in unity feedback (pre' = va).
-*     va - in = -0.5 / +0.9 / -0.3 / -0.5 / -1.7 mV; at tt -0.42 / -0.45 / -0.47 mV at vdd
-*     1.08 / 1.2 / 1.32 V (pulse bench, DR3). Loop (loop_replica): 38.2..43.2 dB, phase margin
-*     90.2..90.8 deg (1 pF MIM at va is the dominant pole).
-* vg: I2' = 0.255 / 0.233 / 0.259 / 0.251 / 0.276 uA (one unit mirrored from a 19-unit diode
-*     at 5 uA, same L) sunk at vg, fed by fbcore's M2' diodes from va:
-*     vg = va - V_SG(M2') = 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V (>= 0.10 V),
-*     V_SD(M2') = 9.3 / 17.3 / 7.4 / 12.6 / 4.28 UT (>= 4 UT; margins bench, m2p_vsd_ut).
-* Ports: va (out, replica of in), vg (I2' sink node), ib (the bias block sinks 10 uA out of it,
-*        node 0.724 / 0.526 / 0.585 / 0.867 / 0.931 V), vdd, vss.
-* Supply current 45 uA at tt (ib 10, M4r 15.9, B1 5, B2 5, C 5 + 3.7 in Ry; budget 50 uA).
-* Levels (margins bench): every device >= 20 mV except the I2' sink XMsk1, whose V_DS is vg:
-*   16 / 23 / 37 / 9 / 18 mV (still saturated everywhere). Its reference diode XMr must stay
-*   saturated at ff_hot (its V_GS is 0.164 V there, 20 mV over V_DSsat), which forbids a unit
-*   deep enough in weak inversion to give the sink 20 mV at ff_cold and tt; see the report of
-*   issue 6 (the window is set by the contract's V_GS(M1) and M2's threshold tempco).
+* fbbias -- replica of in (va), the I2' sink at M2''s drains (vd) and the loop that sets vg, for digqpre
 .subckt fbbias va vg vd ib vdd vss
-* --- input branch: as preamp's (Rb, Mb) ---
+* ports: va (replica of in, source and well of fbcore.M2'), vg (the fbcore gates), vd (M2''s
+* drains, where I2' is sunk), ib (the bias block sinks 10 uA out of it), vdd, vss
+* --- input branch: as the preamp's (Rb, Mb) ---
 XRb   vdd sb vss rppd w=1u l=15.98u              ; 4.2 kohm, 42 mV, as preamp Rb
 XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; plain diode, as preamp's Mb (2 x 8u fingers at 5 uA)
-* --- replica of M1's branch ---
-* M4r: 3 of M4's fingers; its resistor trimmed (2.28 kohm, not 42 mV/15 uA) so that
-* M4r = M1's 10.6 uA per finger + the 5.1 uA sink + I2' drawn from va: 15.90 uA at tt
-XR4r  vdd s4r vss rppd w=1u l=15.98u m=18
-XM4r  foldr ib s4r vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; V_SD 0.217 / 0.201 / 0.208 / 0.225 / 0.231 V, as M4
-XM1r  foldr va vss vss sg13_lv_nmos w=32u l=0.4u ng=16 ; one contract finger: 10.54 / 10.57 / 10.58 / 10.48 / 10.53 uA, drain at the fold level
-XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr = fold within 2.3 mV at every corner; closes the unity-feedback loop into va
-* replica sink: one unit of the preamp's sink (Mnd-like, 22 kohm) from the degenerated
-* reference nb; a weak-inversion mirror from nr gave +15..27 % (DIBL at V_DS = va against the
-* diode's V_GS) and va 5 mV under in
-XMnsr va nb sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5.1 uA, V_DS = va: 36 mV margin at ff_hot, as the preamp's Mns
-XRsr  sr vss vss rppd w=1u l=84.9u               ; 22 kohm
+* --- replica of M1's branch in unity feedback (pre' = va) ---
+* 16 of M1's fingers at its current per finger, drain at the fold level; M4r = 36 of M4's
+* fingers with M4's degeneration per finger carries 16 x 10.6 uA + the replica sink + I2'
+XR4r  vdd s4r vss rppd w=1u l=15.98u m=18        ; 233 ohm, M4's 8.4 kohm per finger
+XM4r  foldr ib s4r vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 36 of M4's fingers
+XM1r  foldr va vss vss sg13_lv_nmos w=32u l=0.4u ng=16 ; 16 contract fingers: the replica's threshold mismatch against M1 sets va - in
+XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr at the fold's level; closes the loop into va
+* replica sink: one unit of the preamp's sink from the degenerated reference nb (a
+* weak-inversion mirror erred by DIBL at V_DS = va)
+XMnsr va nb sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5 uA, as a unit of the preamp's Mns
+XRsr  sr vss vss rppd w=1u l=84.9u               ; 22 kohm, as Rsn per unit
 XCva  va vss cap_cmim w=52u l=52u                ; 4 pF: dominant pole of the replica loop
-* --- branch B1: 5 uA -> the I2' reference diode nr ---
+* --- branch B1: 5 uA -> the I2' reference Mr ---
 XRb1  vdd sb1 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA
 XMb1  nr ib sb1 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
-* 19 units of the sink's unit (2u x 4.2u, the same L as the sink: the release 0.1 sink
-* 1u x 2u mirrored a 1 um-long diode, I2' 0.221..0.295 uA; now 0.233..0.276 uA). L 4.2u keeps
-* this diode saturated at ff_hot (V_GS 0.164 V, V_DSsat 0.143 V, 20 mV); 4u gave 19 mV, 5u
-* took the sink's margin down 2..3 mV at every corner
+* Mr: 76 units of the sink's 2u x 4.2u finger at the sink's density, deep in weak inversion
+* (the sink's V_DSsat near its floor of ~4.3 UT); its gate V_GS is then under its own V_DSsat
+* when hot, so the divider R1/R2 holds its drain at 1.7 x V_GS, near vd (the mirror's DIBL
+* is ~0.7 % per 10 mV of drain difference); C1 makes it a plain diode at high frequency
 XMr   nr ng vss vss sg13_lv_nmos w=152u l=4.2u ng=76
-XR1   nr ng vss rppd w=0.5u l=673u               ; 350 kohm
-XR2   ng vss vss rppd w=0.5u l=962u              ; 500 kohm
-XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF
+XR1   nr ng vss rppd w=0.5u l=673u               ; 350 kohm: with R2, V_DS(Mr) = 1.7 V_GS(Mr)
+XR2   ng vss vss rppd w=0.5u l=962u              ; 500 kohm: 0.2..0.5 uA of Mb1's 5 uA
+XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF across R1
 * --- branch B2: 5 uA -> degenerated NMOS reference nb (as the preamp's Mnd) ---
 XRb2  vdd sb2 vss rppd w=1u l=32.24u
 XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1
@@ -60,15 +39,19 @@ XRy   sx vss vss rppd w=0.5u l=505.5u            ; 260 kohm, as preamp
 XMcr  vcp vcp sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; as preamp's Mcr
 XMnx  vcp nb snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink, as preamp's Mnx
 XRnx  snx vss vss rppd w=1u l=84.9u
-* --- I2' sink at vd, and the vg loop ---
-XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4
-* vg loop: a PMOS pair, Mpa (gate va) 24 times Mpb (gate vd), balances at va - vd ~ n UT ln 24
+* --- I2' sink at vd and the loop that sets vg ---
+* I2' = 4/76 of 5 uA, sunk at M2''s drains: the sink sits at vd, not at vg
+XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4 ; 4 units: mismatch of I2' halved, V_DSsat ~4.3 UT
+* vg loop: the pair compares va with vd; Mpa, 8.5 times Mpb, takes a quarter of the tail into
+* Rg, so the pair rests at va - vd = n UT ln(8.5 x 3): V_SD(M2') >= 4 UT and vd room for the
+* sink's V_DSsat when hot (where in is lowest). vd up -> Mpa's share up -> vg up -> M2' less
+* current -> vd down. The loop's pole is at vd (Cvd through Rzd), Rzd its zero
 XRt   vdd st vss rppd w=1u l=15.98u              ; 4.2 kohm, as Rb
 XMt   t ib st vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; tail 10 uA, a copy of Mb
-XMpa  vg va t t sg13_lv_pmos w=272u l=0.5u ng=34
-XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4
-XRg   vg vss vss rppd w=0.5u l=127.5u            ; 65 kohm
-XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF
-XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm
-XCvd  zd vss cap_cmim w=57.7u l=57.7u            ; 5 pF
+XMpa  vg va t t sg13_lv_pmos w=272u l=0.5u ng=34 ; weak inversion, well at the common source
+XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4  ; drain to vss: only Mpa's share reaches vg
+XRg   vg vss vss rppd w=0.5u l=127.5u            ; 65 kohm: vg = Rg x Mpa's share; no MOS sits at vg
+XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: holds vg against M2/M3's gate charge in a pulse
+XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm: the loop's zero, phase margin over 70 deg
+XCvd  zd vss cap_cmim w=57.7u l=57.7u            ; 5 pF: the loop's dominant pole
 .ends fbbias
