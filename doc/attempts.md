@@ -37,6 +37,19 @@ about 4.3 UT however deep in weak inversion (0.087 V at -40 C, 0.13 V at
 Best figure: 8.9 mV at ff_cold; the sink stays above V_DSsat at every corner
 (margins bench).
 
+4. The I2' sink off vg (release 0.4, schematic runs with fbcore's schematic;
+   margins bench at the five corners, the crossings of benches/crossings.toml
+   named): M2''s drains on their own net vd; the sink (4 units of 2u x 4.2u, off
+   a 76-unit reference held at its own V_DS) sits at vd; vg is Rg times the share
+   of a PMOS pair (va against vd, ratio 8.5) that holds va - vd at 4.29 / 4.97 /
+   4.35 / 5.09 / 4.37 UT (tt / ss_cold / ss_hot / ff_cold / ff_hot). margin_min
+   52.5 / 50.0 / 21.3 / 84.7 / 22.8 mV (ss_hot: the preamp's Mc; ff_hot: the sink
+   in the 50 nA pulse). Kept. Open at the crossings: the preamp's M4 in the
+   20 fC edge (7.9 mV at ss MOS with bcs passives, 85 C; 15.9 mV at ff 1.08 V
+   85 C), the sink at ff MOS with wcs passives, 1.32 V, 85 C (14.3 mV: the pair's
+   rest point follows Rg's corner), and the preamp's and replica's NMOS sinks
+   there (16.2, 16.9 mV).
+
 ## supply_dc and supply_inband: the supply rows of RV5
 
 The rows ask a DC shift of out of at most 0.2 V/V of vdd and an in-band
@@ -71,3 +84,25 @@ In-band: with the lift quiet the channel still reads 0.118 fC at tt and
 V/V (tt, ss_hot) and 0.13 fC (ss_cold). Reaching 0.2 V/V needs a
 process-free reference of about 0.5 V within 15 mV, which the channel does
 not have.
+
+## rf_spread and va - in in mismatch (RV6)
+
+The review of release 0.3 found va - in spanning -4.8..+6.0 mV over mismatch
+samples and Rf 11.77 / 4.91 MOhm over the samples of ss_hot and ff_cold. The
+target: every sample |va - in| <= 2 mV, and the largest Rf over the smallest
+over both corners' samples <= 2.0 (decay bench, 20 samples at each corner,
+schematic with fbcore's schematic).
+
+1. The release 0.3 replica (one M1 finger), with the I2' sink of attempt 4 on
+   margin_min: va - in sigma 3.1 mV (-6.8..+6.0), Rf 11.0 / 4.74 = 2.32.
+2. 16 of M1's fingers fed by 36 of M4's fingers at M4's degeneration per
+   finger, the I2' sink four units (kept): va - in sigma 1.82 mV (ss_hot) and
+   1.64 mV (ff_cold), -3.6..+2.8 mV; Rf 10.76 / 5.37 = 2.00 (Rf's sigma is
+   mostly va - in: 4.3 % at ss_hot, 6.3 % at ff_cold). Nominal va - in within
+   0.4 mV at the five corners; power 1.89 mW at tt (idle bench).
+   Analysis: the threshold mismatch of 16 fingers (3.9 mV / sqrt(16 x 0.8 um2)
+   = 1.09 mV) against M1 (0.49 mV), and each chain's own diode Mb (8 um2 PMOS,
+   ~0.7 % of M4's current, ~0.66 mV each in va and in), add to ~1.6 mV. Every
+   sample within 2 mV needs sigma <= ~0.8 mV: about 48 fingers (0.5 mA) and the
+   replica fed from the preamp's own Mb (its M4 gate), or va taken from in itself
+   through a DC buffer with large input devices.

@@ -353,3 +353,38 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     enc_cdet deck: a save list before .noise. Fix: every .noise first, the
     transients after it. `wrdata name_$var.dat` took `var.dat` as the
     variable's name; `{$var}` works.
+
+## Release 0.4
+
+### fbbias: the I2' sink at M2''s drains, the vg loop, the replica (schematic, fbcore's schematic)
+
+77. **A resistor-loaded PMOS pair driving vg with vd's capacitor straight to vss
+    had no phase margin to speak of.** vd is a current-summing node (M2''s drains
+    against the sink, GOhm) and integrates; with the vg pole (Rg with the 5.4 pF
+    that holds vg against M2/M3's gate charge) near the crossover the loop had
+    ~5 deg by hand. Fix: vd's capacitor through a resistor (Rzd 80 kohm, Cvd 5 pF),
+    whose zero leaves the loop 73..78 deg at the five corners (Tian injection at
+    the gate of Mpb, scratch deck built with benches/loop.py's functions).
+78. **The I2' sink dipped under 20 mV in the 20 fC / 50 nA pulse at ff_hot
+    (14.8 mV, 23 mV at rest).** vg rises ~13 mV with pre (M2/M3's gate charge;
+    it did so before, vg_min_v only sees its lowest point) while va overshoots
+    and then undershoots by a few mV; M2''s current falls and vd, a high-impedance
+    node, follows down. Fix: a faster vg loop (10 uA tail, Rg 65 kohm) and a
+    wider, deeper-in-weak-inversion sink (below).
+79. **A sink and diode scaled to 4u x 8.4u (same W/L, four times the area) left the
+    diode 4 mV from triode at ff_hot**: the longer device has a lower V_GS at the
+    same current per square. A 2-unit sink off a 38-unit diode at 10 uA doubled I2'
+    (the ratio, not the density, sets I2'). Fix: a 4-unit sink off a 76-unit
+    reference Mr at 5 uA, whose drain is held at 1.7 x V_GS by a divider (R1, R2,
+    C1 across R1): V_DSsat of the sink falls ~12 mV at ff_hot (0.143 -> 0.131 V),
+    and the mirror's drains sit within ~0.1 V (DIBL of the 4.2 um NMOS is ~0.7 %
+    per 10 mV of drain difference, block deck).
+80. **A 16-finger replica mirrored from a diode of 16 times Mb's area at the same
+    W/L (L = 2 um) gave M4r 1.73x its current**: the long PMOS has a higher V_SG at
+    the same current per square, and the ratio moved 1.69..1.77 over the corners.
+    Not kept: the diode is Mb's, as in the preamp.
+81. **V_SD(M2') fell to 3.98 UT at ss MOS with bcs passives, 85 C** (crossings):
+    the pair's rest point follows Mpa's share, vg / Rg, and with bcs passives Rg is
+    10 % low; a share of a quarter of the tail leaves ln(share) in va - vd. Fix for
+    now: the pair's ratio 8 -> 8.5 (4.06 UT there); the same dependence puts the
+    sink at 14.3 mV in the pulse at ff MOS, wcs passives, 1.32 V, 85 C (open).
