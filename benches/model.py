@@ -132,9 +132,9 @@ wrdata shaper.dat hre him ore oim
 # a: the preamp with its feedback, shin held at the shaper's input level
 DECK_PREAMP = HEAD + """Vnc3 ib_sh vdd 0
 Vnc4 ib_buf vdd 0
-Xpre  in pre ib_pre vdd 0 preamp
+Xpre  in pre ib_pre pbf nbf vcp vdd 0 preamp
 Xfbc  in pre shin vg va vd 0 fbcore
-Xfbb  va vg vd ib_fb vdd 0 fbbias
+Xfbb  va vg vd ib_fb pbf nbf vcp vdd 0 fbbias
 Xpz   pre shin polezero
 * the shaper's virtual ground at its own level (block b); i(vshin) is the
 * current into shin
@@ -527,7 +527,7 @@ def main():
         def block_a(res):
             with open(os.path.join(d, "preamp.sp"), "w") as f:
                 f.write(DECK_PREAMP.format(block="a: the preamp, a small charge at 0, 50, 100 nA",
-                                           loads=wire_loads(top, {"in", "pre", "va", "vg", "vd", "ib_pre", "ib_fb"}),
+                                           loads=wire_loads(top, {"in", "pre", "va", "vg", "vd", "pbf", "nbf", "vcp", "ib_pre", "ib_fb"}),
                                            shin0=res["b"]["_shin0"], te=T_EDGE_A, te1=T_EDGE_A + 1e-9,
                                            step=-QS / CINJ, tstop0=T_EDGE_A + 3e-6,
                                            tstop1=T_EDGE_A + 1e-6, ops=dc_ops(), **fmt))

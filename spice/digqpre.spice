@@ -10,9 +10,9 @@
 *   vdd   1.08..1.32 V;  vss  ground
 .subckt digqpre in out iref vdd vss
 Xbias iref ib_pre ib_fb ib_sh ib_buf vdd vss bias ; 10 uA to each block
-Xpre  in pre ib_pre vdd vss preamp                ; charge amplifier, Cf 100 fF
+Xpre  in pre ib_pre pbf nbf vcp vdd vss preamp    ; charge amplifier, Cf 100 fF
 Xfbc  in pre shin vg va vd vss fbcore             ; M2 (Rf), M3 (k units), M2' (n units) from va to vd
-Xfbb  va vg vd ib_fb vdd vss fbbias               ; va = V_GS(M1) replica, I2' sink at vd, vg from its loop
+Xfbb  va vg vd ib_fb pbf nbf vcp vdd vss fbbias   ; va = V_GS(M1) replica, I2' sink at vd, vg from its loop
 Xpz   pre shin polezero                           ; C1 = k units of Cf's capacitor
 Xsh   shin sho ib_sh vdd vss shaper               ; bridged-T shaper and tau1 lowpass
 Xbuf  sho out ib_buf vdd vss buffer               ; source follower to the ADC capacitor
@@ -24,6 +24,9 @@ Cw_shin shin vss 10f ; fbcore.M3 and polezero to the shaper input, ~80 um
 Cw_va   va   vss 5f  ; fbbias to fbcore.M2' well and source
 Cw_vg   vg   vss 5f  ; fbbias loop output to the fbcore gates
 Cw_vd   vd   vss 5f  ; fbcore.M2' drains to the fbbias sink
+Cw_pbf  pbf  vss 10f ; preamp's M4 gate to the fbbias replica, ~100 um
+Cw_nbf  nbf  vss 10f ; preamp's sink gate to the fbbias replica, ~100 um
+Cw_vcp  vcp  vss 10f ; preamp's cascode gate to the fbbias replica, ~100 um
 Cw_sho  sho  vss 5f  ; shaper tau1 output to the follower gate
 Cw_out  out  vss 15f ; follower to the channel's output pin
 Cw_ib1  ib_pre vss 5f ; bias lines, ~50 um each

@@ -1,7 +1,9 @@
 * fbbias -- replica of in (va), the I2' sink at M2''s drains (vd) and the loop that sets vg, for digqpre
-.subckt fbbias va vg vd ib vdd vss
+.subckt fbbias va vg vd ib pbf nbf vcp vdd vss
 * ports: va (replica of in, source and well of fbcore.M2'), vg (the fbcore gates), vd (M2''s
-* drains, where I2' is sunk), ib (the bias block sinks 10 uA out of it), vdd, vss
+* drains, where I2' is sunk), ib (the bias block sinks 10 uA out of it), pbf, nbf, vcp (the
+* preamp's filtered gates of M4, Mns and Mc: the replica shares the preamp's mirror chain, so
+* only its own devices mismatch M1's branch), vdd, vss
 * --- input branch: as the preamp's (Rb, Mb) ---
 XRb   vdd sb vss rppd w=1u l=15.98u              ; 4.2 kohm, 42 mV, as preamp Rb
 XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; plain diode, as preamp's Mb (2 x 8u fingers at 5 uA)
@@ -9,12 +11,11 @@ XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; plain diode, as preamp's Mb 
 * 16 of M1's fingers at its current per finger, drain at the fold level; M4r = 36 of M4's
 * fingers with M4's degeneration per finger carries 16 x 10.6 uA + the replica sink + I2'
 XR4r  vdd s4r vss rppd w=1u l=15.98u m=18        ; 233 ohm, M4's 8.4 kohm per finger
-XM4r  foldr ib s4r vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 36 of M4's fingers
+XM4r  foldr pbf s4r vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 36 of M4's fingers
 XM1r  foldr va vss vss sg13_lv_nmos w=32u l=0.4u ng=16 ; 16 contract fingers: the replica's threshold mismatch against M1 sets va - in
 XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr at the fold's level; closes the loop into va
-* replica sink: one unit of the preamp's sink from the degenerated reference nb (a
-* weak-inversion mirror erred by DIBL at V_DS = va)
-XMnsr va nb sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5 uA, as a unit of the preamp's Mns
+* replica sink: one unit of the preamp's sink on the preamp's sink gate
+XMnsr va nbf sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5 uA, as a unit of the preamp's Mns
 XRsr  sr vss vss rppd w=1u l=84.9u               ; 22 kohm, as Rsn per unit
 XCva  va vss cap_cmim w=52u l=52u                ; 4 pF: dominant pole of the replica loop
 * --- branch B1: 5 uA -> the I2' reference Mr ---
@@ -28,17 +29,6 @@ XMr   nr ng vss vss sg13_lv_nmos w=152u l=4.2u ng=76
 XR1   nr ng vss rppd w=0.5u l=673u               ; 350 kohm: with R2, V_DS(Mr) = 1.7 V_GS(Mr)
 XR2   ng vss vss rppd w=0.5u l=962u              ; 500 kohm: 0.2..0.5 uA of Mb1's 5 uA
 XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF across R1
-* --- branch B2: 5 uA -> degenerated NMOS reference nb (as the preamp's Mnd) ---
-XRb2  vdd sb2 vss rppd w=1u l=32.24u
-XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1
-XMnd  nb nb snd vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA reference of Mnsr and Mnx
-XRnd  snd vss vss rppd w=1u l=84.9u              ; 22 kohm: 0.11 V
-* --- branch C: 5 uA: vcp = vdd - drop - V_SG(Mcr), the preamp's law (fold = vdd - 0.25 V) ---
-XRx   vdd sx vss rppd w=1u l=110.3u              ; 28.6 kohm, as preamp
-XRy   sx vss vss rppd w=0.5u l=505.5u            ; 260 kohm, as preamp
-XMcr  vcp vcp sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; as preamp's Mcr
-XMnx  vcp nb snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink, as preamp's Mnx
-XRnx  snx vss vss rppd w=1u l=84.9u
 * --- I2' sink at vd and the loop that sets vg ---
 * I2' = 4/76 of 5 uA, sunk at M2''s drains: the sink sits at vd, not at vg
 XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4 ; 4 units: mismatch of I2' halved, V_DSsat ~4.3 UT

@@ -29,7 +29,8 @@
 * every corner (scratch deck, shaper replaced by a 0 V source at va).
 * Noise (noise bench, ENC shares at tt / ff_hot, e-): M1 54 / 64, M4 42 / 55, Rfp 33 / 41,
 * R4 28 / 34, Rsn 15 / 19, Mc 14 / 17; preamp 84 / 104 of the channel's 156 / 175 (release 0.3 run).
-.subckt preamp in pre ib vdd vss
+.subckt preamp in pre ib pbf nbf vcp vdd vss
+* pbf, nbf, vcp: the filtered gates of M4, Mns and Mc, shared with fbbias's replica of this branch
 * --- input branch: a plain PMOS diode takes the 10 uA from ib ---
 * Mb = 2 fingers of M4's 8u x 0.5u finger at 5 uA each; with the same 42 mV degeneration a
 * plain diode mirrors to M4 within -2.5..-4.5 % over the five corners (block deck), steadier
