@@ -49,6 +49,12 @@ Best figure: 8.9 mV at ff_cold; the sink stays above V_DSsat at every corner
    85 C), the sink at ff MOS with wcs passives, 1.32 V, 85 C (14.3 mV: the pair's
    rest point follows Rg's corner), and the preamp's and replica's NMOS sinks
    there (16.2, 16.9 mV).
+   Crossings after the replica's change (margins bench, schematic): every
+   crossing >= 20 mV but ff_1v08_hot (M4 15.8 mV in the 20 fC edge), ss_bcs_hot
+   (M4 7.7 mV; the shaper's XM2 15.5 mV), ff_wcs_hot (the I2' sink 14.0 mV in
+   the 50 nA pulse, the replica sink 15.7, the preamp's Mns 16.1: the NMOS sinks'
+   degeneration drops 10 % more with wcs passives where pre rests lowest).
+   V_SD(M2') 4.06..5.48 UT over all twelve crossings.
 
 ## supply_dc and supply_inband: the supply rows of RV5
 
@@ -106,3 +112,30 @@ schematic with fbcore's schematic).
    sample within 2 mV needs sigma <= ~0.8 mV: about 48 fingers (0.5 mA) and the
    replica fed from the preamp's own Mb (its M4 gate), or va taken from in itself
    through a DC buffer with large input devices.
+3. The replica of attempt 2 on the preamp's own mirror chain (kept): the
+   preamp's filtered gates of M4, Mns and Mc (pbf, nbf, vcp) wired to fbbias's
+   M4r, Mnsr and Mccr, so that only the replica's devices mismatch M1's branch:
+   va - in sigma 1.22 mV (ss_hot) and 1.14 mV (ff_cold), -2.63..+1.42 mV; Rf
+   10.74 / 5.53 = 1.94 over both corners' samples. What is left is the threshold
+   mismatch of the 16 fingers against M1 (1.09 and 0.49 mV): every sample within
+   2 mV needs about 48 fingers (0.5 mA more, beyond the power the peak hold of
+   release 0.5 leaves), or va from in itself through a DC buffer.
+
+## pole-zero: k = C1 / cf_eff within 2 % of kdc0 (RV8)
+
+The model bench reads k = 14.67 against kdc0 = 15.99 at tt (cf_eff 110 fF):
+the preamp's open-loop gain is 51 dB at tt, 48 dB at ff_hot (loop_preamp).
+Cause, from the operating point at tt (schematic): gm(M1) = 11.3 mS; the fold
+node's conductance (M1 and M4, 0.72 mS) against Mc's 2.35 mS passes 77 % of
+M1's current into Mc; at pre, Mc's cascode gives ~290 kOhm and the sink Mns
+r_o (1 + gm Rsn) = 13.6 kOhm x 3.04 = 41.5 kOhm: the sink sets the output
+resistance (36 kOhm together), so a cascode on M1 or a stiffer fold adds
+little (~1 dB by the same figures).
+
+1. Mns, Mnd and their units at L = 6 um (width x3, same density; op at tt and
+   ff_hot, scratch deck): gds(Mns) 73 -> 52 uS (DIBL-limited), ~+2.5 dB, the
+   sink's margin at ff_hot 37 -> 35 mV. Not kept: far from the 60 dB.
+   By the same figures, half the output branch's current gives ~+4 dB. A
+   cascoded or gain-boosted sink needs more than pre's 0.30 V rest at ff_hot
+   (two saturated NMOS with 20 mV each), so the sink's stack, not a device
+   size, is what stands between the preamp and 60 dB.
