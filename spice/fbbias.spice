@@ -32,16 +32,20 @@ XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF across R1
 * --- I2' sink at vd and the loop that sets vg ---
 * I2' = 4/76 of 5 uA, sunk at M2''s drains: the sink sits at vd, not at vg
 XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4 ; 4 units: mismatch of I2' halved, V_DSsat ~4.3 UT
-* vg loop: the pair compares va with vd; Mpa, 8.5 times Mpb, takes a quarter of the tail into
-* Rg, so the pair rests at va - vd = n UT ln(8.5 x 3): V_SD(M2') >= 4 UT and vd room for the
-* sink's V_DSsat when hot (where in is lowest). vd up -> Mpa's share up -> vg up -> M2' less
-* current -> vd down. The loop's pole is at vd (Cvd through Rzd), Rzd its zero
+* vg loop: the pair compares va with vd; Mpa, 8 times Mpb, must pass the fixed 2.5 uA of
+* My at y, a quarter of the tail, so the pair rests at va - vd = n UT ln(8 x 3) whatever vg
+* and Rg are: V_SD(M2') >= 4 UT and vd room for the sink's V_DSsat when hot. vd up -> Mpa's
+* share up -> y and vg up -> M2' less current -> vd down. Dominant pole at y (Cy); vd's
+* capacitor through Rzd gives the zero
 XRt   vdd st vss rppd w=1u l=15.98u              ; 4.2 kohm, as Rb
 XMt   t ib st vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; tail 10 uA, a copy of Mb
-XMpa  vg va t t sg13_lv_pmos w=272u l=0.5u ng=34 ; weak inversion, well at the common source
-XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4  ; drain to vss: only Mpa's share reaches vg
-XRg   vg vss vss rppd w=0.5u l=127.5u            ; 65 kohm: vg = Rg x Mpa's share; no MOS sits at vg
+XMpa  y va t t sg13_lv_pmos w=256u l=0.5u ng=32  ; weak inversion, well at the common source
+XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4  ; drain to vss: only Mpa's share reaches y
+XMy   y ng vss vss sg13_lv_nmos w=76u l=4.2u ng=38 ; 38 units of Mr: 2.5 uA, half of Mb1's 5 uA
+XCy   y vss cap_cmim w=81.6u l=81.6u             ; 10 pF: the loop's dominant pole
+XMf   vdd y vg vss sg13_lv_nmos w=80u l=1u ng=8  ; follower: vg = y - V_GS, no MOS sinks at vg
+XRg   vg vss vss rppd w=0.5u l=38.7u             ; 20 kohm: the follower's 5..9 uA
 XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: holds vg against M2/M3's gate charge in a pulse
-XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm: the loop's zero, phase margin over 70 deg
-XCvd  zd vss cap_cmim w=57.7u l=57.7u            ; 5 pF: the loop's dominant pole
+XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm: the loop's zero
+XCvd  zd vss cap_cmim w=115.5u l=115.5u          ; 20 pF
 .ends fbbias
