@@ -388,3 +388,15 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     10 % low; a share of a quarter of the tail leaves ln(share) in va - vd. Fix for
     now: the pair's ratio 8 -> 8.5 (4.06 UT there); the same dependence puts the
     sink at 14.3 mV in the pulse at ff MOS, wcs passives, 1.32 V, 85 C (open).
+82. **The pair's rest point still moved 0.65 UT over the hot corners and
+    crossings** (4.06 UT at ss MOS with bcs passives, 4.71 UT at ff MOS with wcs
+    passives; the sink 14 mV there): with Mpa's share flowing straight into Rg,
+    va - vd = n UT ln(N (It - I_A) / I_A) keeps ln(vg / Rg). Fix: Mpa's share
+    meets a fixed sink My (38 units of Mr) at a high-impedance node y, and an NMOS
+    follower from y drives vg into Rg: the share is pinned at a quarter of the
+    tail, and va - vd reads 4.33..4.44 UT at every hot corner and crossing.
+83. **With that follower at 10 uA in 20u x 1u, Mpa left saturation at ff_hot**
+    (-10 mV): y = vg + V_GS(follower) rose over t - V_DSsat(Mpa), t being only
+    va + V_SG(Mpa) when in is lowest. Fix: a wider follower (80u x 1u) at 5..9 uA
+    (Rg 20 kohm), ~0.1 V lower V_GS; its gm still keeps vg's pole clear of the
+    loop's crossover (phase margin 66..72 deg with Cy 10 pF, Cvd 20 pF, Rzd 80 kohm).
