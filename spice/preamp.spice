@@ -52,12 +52,12 @@ XMcr  vcp0 vcp0 sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mc/22 diode at Mc's curr
 XRfc  vcp0 vcp vss rppd w=0.5u l=393.5u          ; 200 kohm: low-pass on Mc's gate (1.5 us)
 XMsc1 vcp0 vcp0 vcp vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode across Rfc
 XMsc2 vcp vcp vcp0 vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, other direction
-* Mc's gate capacitor split 2/3 to vss, 1/3 to vdd: on a supply step the fold then moves ~45 %
-* of it at once, where the in-band charge from M1's drain (Cgd, DIBL) and from M4's output
-* conductance cancel; the rest follows in ~1.5 us. vcp starts up through Rfc and the speed-up
-* diodes
+* Mc's gate capacitor split 3/5 to vss, 2/5 to vdd: on a supply step the fold then moves part
+* of it at once, where the in-band charge from M1's drain (Cgd, DIBL), from M4's output
+* conductance and from the replica on the same gates (fbbias) cancel; the rest follows in
+* ~1.5 us. vcp starts up through Rfc and the speed-up diodes
 XCcp  vcp vss cap_cmim w=58.1u l=58.1u           ; 5.1 pF to vss
-XCcq  vdd vcp cap_cmim w=40.8u l=40.8u           ; 2.5 pF to vdd
+XCcq  vdd vcp cap_cmim w=46.2u l=46.2u           ; 3.2 pF to vdd
 XMnx  vcp0 nbf snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink (= Mnd) of the vcp0 branch
 XRnx  snx vss vss rppd w=1u l=84.9u              ; 22 kohm, as Rnd
 .ends preamp
