@@ -16,7 +16,7 @@ XM1r  foldr va vss vss sg13_lv_nmos w=32u l=0.4u ng=16 ; 16 contract fingers: th
 XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr at the fold's level; closes the loop into va
 * replica sink: one unit of the preamp's sink on the preamp's sink gate
 XMnsr va nbf sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5 uA, as a unit of the preamp's Mns
-XRsr  sr vss vss rppd w=1u l=84.9u               ; 22 kohm, as Rsn per unit
+XRsr  sr vss vss rppd w=1u l=69.4u               ; 18 kohm, as Rsn per unit
 XCva  va vss cap_cmim w=52u l=52u                ; 4 pF: dominant pole of the replica loop
 * --- branch B1: 5 uA -> the I2' reference Mr ---
 XRb1  vdd sb1 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA

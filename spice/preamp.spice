@@ -26,17 +26,17 @@ XM1   fold in vss vss sg13_lv_nmos w=160u l=0.4u ng=80 ; contract: 80 x 2u x 0.4
 * when slow and hot; its current sets the preamp's rise and the fold's lift in the pulse edge
 XMc   pre vcp fold vdd sg13_lv_pmos w=352u l=0.5u ng=44
 * Mns: one degenerated NMOS (no cascode: two saturated NMOS need more than pre's rest when fast
-* and hot); 22 x Mnd at 5 uA, weak inversion; Rsn's 0.11 V drop cuts the sink's noise share.
-* Its output resistance, r_o (1 + gm Rsn), sets most of the preamp's at pre, hence its open-loop gain
+* and hot); 22 x Mnd at 5 uA, weak inversion; Rsn's 0.09 V drop cuts the sink's noise share;
+* its output resistance, r_o (1 + gm Rsn), sets most of the preamp's at pre, hence its open-loop gain
 XMns  pre nbf sn vss sg13_lv_nmos w=220u l=2u ng=44
-XRsn  sn vss vss rppd w=1u l=84.9u m=22          ; 22 x 22 kohm = 1 kohm: 0.11 V at 0.11 mA, = Rnd/22
+XRsn  sn vss vss rppd w=1u l=69.4u m=22          ; 22 x 18 kohm = 0.82 kohm: 0.09 V at 0.11 mA, = Rnd/22 (more drop leaves Mns no room when fast, hot, wcs)
 * --- Cf ---
 XCf   in pre cap_cmim w=8.1u l=8.1u              ; Cf = 100 fF: the MIM unit (polezero's C1 = 16 copies)
 * --- branch B: 5 uA copy -> the NMOS reference nb of the sink ---
 XRb2  vdd sb2 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA
 XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
 XMnd  nb nb snd vss sg13_lv_nmos w=10u l=2u ng=2 ; NMOS reference diode, 5 uA, the unit of Mns (22x)
-XRnd  snd vss vss rppd w=1u l=84.9u              ; 22 kohm: 0.11 V, as Rsn per unit
+XRnd  snd vss vss rppd w=1u l=69.4u              ; 18 kohm: 0.09 V, as Rsn per unit
 XRfn  nb nbf vss rppd w=0.5u l=98u               ; 50 kohm: low-pass (0.8 us with Cnb), the x22 mirror noise must not reach pre
 XMsn1 nb nb nbf vss sg13_lv_nmos w=1u l=1u ng=1  ; start-up speed-up diode across Rfn
 XMsn2 nbf nbf nb vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, other direction
@@ -59,5 +59,5 @@ XMsc2 vcp vcp vcp0 vss sg13_lv_nmos w=1u l=1u ng=1 ; start-up speed-up diode, ot
 XCcp  vcp vss cap_cmim w=58.1u l=58.1u           ; 5.1 pF to vss
 XCcq  vdd vcp cap_cmim w=46.2u l=46.2u           ; 3.2 pF to vdd
 XMnx  vcp0 nbf snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink (= Mnd) of the vcp0 branch
-XRnx  snx vss vss rppd w=1u l=84.9u              ; 22 kohm, as Rnd
+XRnx  snx vss vss rppd w=1u l=69.4u              ; 18 kohm, as Rnd
 .ends preamp
