@@ -400,3 +400,14 @@ scratch op and block decks of the same cells; listed tt / ss_cold / ss_hot / ff_
     va + V_SG(Mpa) when in is lowest. Fix: a wider follower (80u x 1u) at 5..9 uA
     (Rg 20 kohm), ~0.1 V lower V_GS; its gm still keeps vg's pole clear of the
     loop's crossover (phase margin 66..72 deg with Cy 10 pF, Cvd 20 pF, Rzd 80 kohm).
+84. **The supply step's in-band charge rose from 0.198 to 0.289 fC at tt (supply
+    bench) once fbbias's replica took the preamp's gates** (pbf, nbf, vcp): the
+    replica now follows in on the step, and the extra gate load shifted the
+    cancellation that Mc's split gate capacitor had been set for. Fix: that
+    capacitor's vdd part 2.5 -> 3.2 pF (a sweep of 2.0..4.0 pF at tt): 0.152 fC at
+    tt, 0.144..0.217 fC over the five corners.
+85. **The degenerated NMOS sinks (the preamp's Mns, the replica's Mnsr) sat at
+    15.5..16.2 mV with fast MOS, wcs passives, 1.32 V, 85 C** (crossings): pre and
+    va rest lowest there while the rppd drop is 10 % high. Fix: 18 kohm per unit
+    (22 before): 25.9 mV there; the cost is 0.6 e- of ENC at tt and 0.8 dB of the
+    preamp's loop gain (k 14.69 -> 14.61 at tt, model bench).
