@@ -30,7 +30,7 @@ XR1   nr ng vss rppd w=0.5u l=673u               ; 350 kohm: with R2, V_DS(Mr) =
 XR2   ng vss vss rppd w=0.5u l=962u              ; 500 kohm: 0.2..0.5 uA of Mb1's 5 uA
 XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF across R1
 * --- I2' sink at vd and the loop that sets vg ---
-* I2' = 4/76 of 5 uA, sunk at M2''s drains: the sink sits at vd, not at vg
+* I2' = 4/76 of Mr's current, sunk at M2''s drains: the sink sits at vd, not at vg
 XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4 ; 4 units: mismatch of I2' halved, V_DSsat ~4.3 UT
 * vg loop: the pair compares va with vd; Mpa, 8 times Mpb, must pass the fixed 2.5 uA of
 * My at y, a quarter of the tail, so the pair rests at va - vd = n UT ln(8 x 3) whatever vg
@@ -47,5 +47,5 @@ XMf   vdd y vg vss sg13_lv_nmos w=80u l=1u ng=8  ; follower: vg = y - V_GS, no M
 XRg   vg vss vss rppd w=0.5u l=38.7u             ; 20 kohm: the follower's 5..9 uA
 XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: holds vg against M2/M3's gate charge in a pulse
 XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm: the loop's zero
-XCvd  zd vss cap_cmim w=115.5u l=115.5u          ; 20 pF
+XCvd  zd vss cap_cmim w=115.5u l=115.5u          ; 20 pF: puts the zero well under the crossover (phase margin over 65 deg)
 .ends fbbias
