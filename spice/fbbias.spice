@@ -47,5 +47,5 @@ XMf   vdd y vg vss sg13_lv_nmos w=80u l=1u ng=8  ; follower: vg = y - V_GS, no M
 XRg   vg vss vss rppd w=0.5u l=38.7u             ; 20 kohm: the follower's 5..9 uA
 XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: holds vg against M2/M3's gate charge in a pulse
 XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm: the loop's zero
-XCvd  zd vss cap_cmim w=115.5u l=115.5u          ; 20 pF: puts the zero well under the crossover (phase margin over 65 deg)
+XCvd  zd vss cap_cmim w=115.5u l=115.5u          ; 20 pF: puts the zero well under the crossover
 .ends fbbias
