@@ -1,65 +1,51 @@
-* fbbias -- va (replica of V(in)) and vg (I2' sink through fbcore.M2') for digqpre
-* Release 0.2 cut (issue 6: the review of release 0.1, RV2, RV3). Figures: schematic, channel
-* runs of this cut (signoff sim and op scratch decks of the same cells), listed
-* tt / ss_cold / ss_hot / ff_cold / ff_hot.
-* va: a replica of the preamp's input branch: one contract finger of M1 (2u x 0.4u) at the
-*     preamp's current per finger, its drain at the preamp's fold level (same branch-C law),
-*     fed like the preamp (plain-diode mirror Mb, degenerated M4 slice, PMOS cascode from a
-*     replica vcp, degenerated NMOS sink), in unity feedback (pre' = va).
-*     va - in = -0.5 / +0.9 / -0.3 / -0.5 / -1.7 mV; at tt -0.42 / -0.45 / -0.47 mV at vdd
-*     1.08 / 1.2 / 1.32 V (pulse bench, DR3). Loop (loop_replica): 38.2..43.2 dB, phase margin
-*     90.2..90.8 deg (1 pF MIM at va is the dominant pole).
-* vg: I2' = 0.255 / 0.233 / 0.259 / 0.251 / 0.276 uA (one unit mirrored from a 19-unit diode
-*     at 5 uA, same L) sunk at vg, fed by fbcore's M2' diodes from va:
-*     vg = va - V_SG(M2') = 0.138 / 0.122 / 0.180 / 0.106 / 0.162 V (>= 0.10 V),
-*     V_SD(M2') = 9.3 / 17.3 / 7.4 / 12.6 / 4.28 UT (>= 4 UT; margins bench, m2p_vsd_ut).
-* Ports: va (out, replica of in), vg (I2' sink node), ib (the bias block sinks 10 uA out of it,
-*        node 0.724 / 0.526 / 0.585 / 0.867 / 0.931 V), vdd, vss.
-* Supply current 45 uA at tt (ib 10, M4r 15.9, B1 5, B2 5, C 5 + 3.7 in Ry; budget 50 uA).
-* Levels (margins bench): every device >= 20 mV except the I2' sink XMsk1, whose V_DS is vg:
-*   16 / 23 / 37 / 9 / 18 mV (still saturated everywhere). Its reference diode XMr must stay
-*   saturated at ff_hot (its V_GS is 0.164 V there, 20 mV over V_DSsat), which forbids a unit
-*   deep enough in weak inversion to give the sink 20 mV at ff_cold and tt; see the report of
-*   issue 6 (the window is set by the contract's V_GS(M1) and M2's threshold tempco).
-.subckt fbbias va vg ib vdd vss
-* --- input branch: as preamp's (Rb, Mb) ---
+* fbbias -- replica of in (va), the I2' sink at M2''s drains (vd) and the loop that sets vg, for digqpre
+.subckt fbbias va vg vd ib pbf nbf vcp vdd vss
+* ports: va (replica of in, source and well of fbcore.M2'), vg (the fbcore gates), vd (M2''s
+* drains, where I2' is sunk), ib (the bias block sinks 10 uA out of it), pbf, nbf, vcp (the
+* preamp's filtered gates of M4, Mns and Mc: the replica shares the preamp's mirror chain, so
+* only its own devices mismatch M1's branch), vdd, vss
+* --- input branch: as the preamp's (Rb, Mb) ---
 XRb   vdd sb vss rppd w=1u l=15.98u              ; 4.2 kohm, 42 mV, as preamp Rb
 XMb   ib ib sb vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; plain diode, as preamp's Mb (2 x 8u fingers at 5 uA)
-* --- replica of M1's branch ---
-* M4r: 3 of M4's fingers; its resistor trimmed (2.28 kohm, not 42 mV/15 uA) so that
-* M4r = M1's 10.6 uA per finger + the 5.1 uA sink + I2' drawn from va: 15.90 uA at tt
-XR4r  vdd s4r vss rppd w=1u l=8.55u
-XM4r  foldr ib s4r vdd sg13_lv_pmos w=24u l=0.5u ng=3 ; V_SD 0.217 / 0.201 / 0.208 / 0.225 / 0.231 V, as M4
-XM1r  foldr va vss vss sg13_lv_nmos w=2u l=0.4u ng=1 ; one contract finger: 10.54 / 10.57 / 10.58 / 10.48 / 10.53 uA, drain at the fold level
-XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr = fold within 2.3 mV at every corner; closes the unity-feedback loop into va
-* replica sink: one unit of the preamp's sink (Mnd-like, 22 kohm) from the degenerated
-* reference nb; a weak-inversion mirror from nr gave +15..27 % (DIBL at V_DS = va against the
-* diode's V_GS) and va 5 mV under in
-XMnsr va nb sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5.1 uA, V_DS = va: 36 mV margin at ff_hot, as the preamp's Mns
-XRsr  sr vss vss rppd w=1u l=84.9u               ; 22 kohm
-XCva  va vss cap_cmim w=26u l=26u                ; 1 pF: dominant pole of the replica loop
-* --- branch B1: 5 uA -> the I2' reference diode nr ---
+* --- replica of M1's branch in unity feedback (pre' = va) ---
+* 16 of M1's fingers at its current per finger, drain at the fold level; M4r = 36 of M4's
+* fingers with M4's degeneration per finger carries 16 x 10.6 uA + the replica sink + I2'
+XR4r  vdd s4r vss rppd w=1u l=15.98u m=18        ; 233 ohm, M4's 8.4 kohm per finger
+XM4r  foldr pbf s4r vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 36 of M4's fingers
+XM1r  foldr va vss vss sg13_lv_nmos w=32u l=0.4u ng=16 ; 16 contract fingers: the replica's threshold mismatch against M1 sets va - in
+XMccr va vcp foldr vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; Mcr's density: foldr at the fold's level; closes the loop into va
+* replica sink: one unit of the preamp's sink on the preamp's sink gate
+XMnsr va nbf sr vss sg13_lv_nmos w=10u l=2u ng=2  ; 5 uA, as a unit of the preamp's Mns
+XRsr  sr vss vss rppd w=1u l=69.4u               ; 18 kohm, as Rsn per unit
+XCva  va vss cap_cmim w=52u l=52u                ; 4 pF: dominant pole of the replica loop
+* --- branch B1: 5 uA -> the I2' reference Mr ---
 XRb1  vdd sb1 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA
 XMb1  nr ib sb1 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
-* 19 units of the sink's unit (2u x 4.2u, the same L as the sink: the release 0.1 sink
-* 1u x 2u mirrored a 1 um-long diode, I2' 0.221..0.295 uA; now 0.233..0.276 uA). L 4.2u keeps
-* this diode saturated at ff_hot (V_GS 0.164 V, V_DSsat 0.143 V, 20 mV); 4u gave 19 mV, 5u
-* took the sink's margin down 2..3 mV at every corner
-XMr   nr nr vss vss sg13_lv_nmos w=38u l=4.2u ng=19
-* --- branch B2: 5 uA -> degenerated NMOS reference nb (as the preamp's Mnd) ---
-XRb2  vdd sb2 vss rppd w=1u l=32.24u
-XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1
-XMnd  nb nb snd vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA reference of Mnsr and Mnx
-XRnd  snd vss vss rppd w=1u l=84.9u              ; 22 kohm: 0.11 V
-* --- branch C: 5 uA: vcp = vdd - drop - V_SG(Mcr), the preamp's law (fold = vdd - 0.25 V) ---
-XRx   vdd sx vss rppd w=1u l=110.3u              ; 28.6 kohm, as preamp
-XRy   sx vss vss rppd w=0.5u l=505.5u            ; 260 kohm, as preamp
-XMcr  vcp vcp sx vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; as preamp's Mcr
-XMnx  vcp nb snx vss sg13_lv_nmos w=10u l=2u ng=2 ; 5 uA sink, as preamp's Mnx
-XRnx  snx vss vss rppd w=1u l=84.9u
-* --- I2' sink and vg decoupling ---
-* one unit at I2' = 5 uA / 19: R_f = n UT / I2' (decay: 7.93 / 6.87 / 9.84 / 5.72 / 8.81 MOhm,
-* spread 1.72); V_DS = vg, V_DSsat 0.121 / 0.096 / 0.143 / 0.097 / 0.143 V
-XMsk1 vg nr vss vss sg13_lv_nmos w=2u l=4.2u ng=1
-XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: vg moves <= 0.8 mV with 20 fC at 0 and 50 nA (margins bench, vg_v - vg_min_v)
+* Mr: 76 units of the sink's 2u x 4.2u finger at the sink's density, deep in weak inversion
+* (the sink's V_DSsat near its floor of ~4.3 UT); its gate V_GS is then under its own V_DSsat
+* when hot, so the divider R1/R2 holds its drain at 1.7 x V_GS, near vd (the mirror's DIBL
+* is ~0.7 % per 10 mV of drain difference); C1 makes it a plain diode at high frequency
+XMr   nr ng vss vss sg13_lv_nmos w=152u l=4.2u ng=76
+XR1   nr ng vss rppd w=0.5u l=673u               ; 350 kohm: with R2, V_DS(Mr) = 1.7 V_GS(Mr)
+XR2   ng vss vss rppd w=0.5u l=962u              ; 500 kohm: 0.2..0.5 uA of Mb1's 5 uA
+XC1   nr ng cap_cmim w=36.5u l=36.5u             ; 2 pF across R1
+* --- I2' sink at vd and the loop that sets vg ---
+* I2' = 4/76 of Mr's current, sunk at M2''s drains: the sink sits at vd, not at vg
+XMsk1 vd ng vss vss sg13_lv_nmos w=8u l=4.2u ng=4 ; 4 units: mismatch of I2' halved, V_DSsat ~4.3 UT
+* vg loop: the pair compares va with vd; Mpa, 8 times Mpb, must pass the fixed 2.5 uA of
+* My at y, a quarter of the tail, so the pair rests at va - vd = n UT ln(8 x 3) whatever vg
+* and Rg are: V_SD(M2') >= 4 UT and vd room for the sink's V_DSsat when hot. vd up -> Mpa's
+* share up -> y and vg up -> M2' less current -> vd down. Dominant pole at y (Cy); vd's
+* capacitor through Rzd gives the zero
+XRt   vdd st vss rppd w=1u l=15.98u              ; 4.2 kohm, as Rb
+XMt   t ib st vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; tail 10 uA, a copy of Mb
+XMpa  y va t t sg13_lv_pmos w=256u l=0.5u ng=32  ; weak inversion, well at the common source
+XMpb  vss vd t t sg13_lv_pmos w=32u l=0.5u ng=4  ; drain to vss: only Mpa's share reaches y
+XMy   y ng vss vss sg13_lv_nmos w=76u l=4.2u ng=38 ; 38 units of Mr: 2.5 uA, half of Mb1's 5 uA
+XCy   y vss cap_cmim w=81.6u l=81.6u             ; 10 pF: the loop's dominant pole
+XMf   vdd y vg vss sg13_lv_nmos w=80u l=1u ng=8  ; follower: vg = y - V_GS, no MOS sinks at vg
+XRg   vg vss vss rppd w=0.5u l=38.7u             ; 20 kohm: the follower's 5..9 uA
+XCvg  vg vss cap_cmim w=60u l=60u                ; 5.4 pF: holds vg against M2/M3's gate charge in a pulse
+XRzd  vd zd vss rppd w=0.5u l=155u               ; 80 kohm: the loop's zero
+XCvd  zd vss cap_cmim w=115.5u l=115.5u          ; 20 pF: puts the zero well under the crossover
 .ends fbbias

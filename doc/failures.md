@@ -415,3 +415,59 @@ benches/crossings.toml.
 83. **tau1's resistor at 1/1.3 with its capacitors x1.3** (its kT/C share):
     ENC -0.5 e- at tt and -0.7 e- at ss_hot, the gain -0.8 %, the ss_hot
     tail 0.13 -> 0.33 %. Reverted.
+
+### fbbias: the I2' sink at M2''s drains, the vg loop, the replica (schematic, fbcore's schematic)
+
+84. **A resistor-loaded PMOS pair driving vg with vd's capacitor straight to vss
+    had no phase margin to speak of.** vd is a current-summing node (M2''s drains
+    against the sink, GOhm) and integrates; with the vg pole (Rg with the 5.4 pF
+    that holds vg against M2/M3's gate charge) near the crossover the loop had
+    ~5 deg by hand. Fix: vd's capacitor through a resistor (Rzd 80 kohm, Cvd 5 pF),
+    whose zero leaves the loop 73..78 deg at the five corners (Tian injection at
+    the gate of Mpb, scratch deck built with benches/loop.py's functions).
+85. **The I2' sink dipped under 20 mV in the 20 fC / 50 nA pulse at ff_hot
+    (14.8 mV, 23 mV at rest).** vg rises ~13 mV with pre (M2/M3's gate charge;
+    it did so before, vg_min_v only sees its lowest point) while va overshoots
+    and then undershoots by a few mV; M2''s current falls and vd, a high-impedance
+    node, follows down. Fix: a faster vg loop (10 uA tail, Rg 65 kohm) and a
+    wider, deeper-in-weak-inversion sink (below).
+86. **A sink and diode scaled to 4u x 8.4u (same W/L, four times the area) left the
+    diode 4 mV from triode at ff_hot**: the longer device has a lower V_GS at the
+    same current per square. A 2-unit sink off a 38-unit diode at 10 uA doubled I2'
+    (the ratio, not the density, sets I2'). Fix: a 4-unit sink off a 76-unit
+    reference Mr at 5 uA, whose drain is held at 1.7 x V_GS by a divider (R1, R2,
+    C1 across R1): V_DSsat of the sink falls ~12 mV at ff_hot (0.143 -> 0.131 V),
+    and the mirror's drains sit within ~0.1 V (DIBL of the 4.2 um NMOS is ~0.7 %
+    per 10 mV of drain difference, block deck).
+87. **A 16-finger replica mirrored from a diode of 16 times Mb's area at the same
+    W/L (L = 2 um) gave M4r 1.73x its current**: the long PMOS has a higher V_SG at
+    the same current per square, and the ratio moved 1.69..1.77 over the corners.
+    Not kept: the diode is Mb's, as in the preamp.
+88. **V_SD(M2') fell to 3.98 UT at ss MOS with bcs passives, 85 C** (crossings):
+    the pair's rest point follows Mpa's share, vg / Rg, and with bcs passives Rg is
+    10 % low; a share of a quarter of the tail leaves ln(share) in va - vd. Fix for
+    now: the pair's ratio 8 -> 8.5 (4.06 UT there); the same dependence puts the
+    sink at 14.3 mV in the pulse at ff MOS, wcs passives, 1.32 V, 85 C (open).
+89. **The pair's rest point still moved 0.65 UT over the hot corners and
+    crossings** (4.06 UT at ss MOS with bcs passives, 4.71 UT at ff MOS with wcs
+    passives; the sink 14 mV there): with Mpa's share flowing straight into Rg,
+    va - vd = n UT ln(N (It - I_A) / I_A) keeps ln(vg / Rg). Fix: Mpa's share
+    meets a fixed sink My (38 units of Mr) at a high-impedance node y, and an NMOS
+    follower from y drives vg into Rg: the share is pinned at a quarter of the
+    tail, and va - vd reads 4.33..4.44 UT at every hot corner and crossing.
+90. **With that follower at 10 uA in 20u x 1u, Mpa left saturation at ff_hot**
+    (-10 mV): y = vg + V_GS(follower) rose over t - V_DSsat(Mpa), t being only
+    va + V_SG(Mpa) when in is lowest. Fix: a wider follower (80u x 1u) at 5..9 uA
+    (Rg 20 kohm), ~0.1 V lower V_GS; its gm still keeps vg's pole clear of the
+    loop's crossover (phase margin 66..72 deg with Cy 10 pF, Cvd 20 pF, Rzd 80 kohm).
+91. **The supply step's in-band charge rose from 0.198 to 0.289 fC at tt (supply
+    bench) once fbbias's replica took the preamp's gates** (pbf, nbf, vcp): the
+    replica now follows in on the step, and the extra gate load shifted the
+    cancellation that Mc's split gate capacitor had been set for. Fix: that
+    capacitor's vdd part 2.5 -> 3.2 pF (a sweep of 2.0..4.0 pF at tt): 0.152 fC at
+    tt, 0.144..0.217 fC over the five corners.
+92. **The degenerated NMOS sinks (the preamp's Mns, the replica's Mnsr) sat at
+    15.5..16.2 mV with fast MOS, wcs passives, 1.32 V, 85 C** (crossings): pre and
+    va rest lowest there while the rppd drop is 10 % high. Fix: 18 kohm per unit
+    (22 before): 25.9 mV there; the cost is 0.6 e- of ENC at tt and 0.8 dB of the
+    preamp's loop gain (k 14.69 -> 14.61 at tt, model bench).
