@@ -3,12 +3,15 @@
 by Tian's injection (a voltage and a current injection at one break point,
 two AC runs, the DC loop closed), on the whole channel.
 
-usage: python3 benches/loop.py preamp|shaper|replica   (a signoff command bench)
+usage: python3 benches/loop.py preamp|shaper|replica|vg|mr   (a signoff command bench)
 
 The loops close inside their leaf (Cf and the bridged-T are in the leaf;
 fbbias's replica of M1's branch is in unity feedback), so the only point
 that every path of a loop crosses is the gate of its input device: XM1 in
-preamp and shaper, XM1r in fbbias. This script copies the netlist that signoff
+preamp and shaper, XM1r in fbbias; fbbias's loop that sets vg (va against
+vd through the pair XMpa, XMpb, the follower XMf and M2') at the gate of
+XMpb, and the I2' reference's own loop (XMr's drain to its gate through
+the divider R1, R2) at the gate of XMr. This script copies the netlist that signoff
 wrote ($SIGNOFF_NETLIST) into the run folder, opens that one wire there (the
 gate of XM1 in the leaf goes to tian_b; a 0 V source with the AC voltage
 injection joins it to the original net, a current source injects into the
@@ -32,7 +35,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, phase_margin, read_wrdata  # noqa: E402
 
 LEAF = {"preamp": ("preamp", "xpre", "xm1"), "shaper": ("shaper", "xsh", "xm1"),
-        "replica": ("fbbias", "xfbb", "xm1r")}
+        "replica": ("fbbias", "xfbb", "xm1r"), "vg": ("fbbias", "xfbb", "xmpb"),
+        "mr": ("fbbias", "xfbb", "xmr")}
 
 DECK = """loop {which}: Tian injection at the gate of {dev} in {leaf}
 .include {header}
@@ -99,7 +103,7 @@ def open_loop_netlist(text, leaf, dev="xm1"):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in LEAF:
-        print("usage: loop.py preamp|shaper|replica", file=sys.stderr)
+        print("usage: loop.py " + "|".join(LEAF), file=sys.stderr)
         return 2
     which = argv[1]
     leaf, inst, dev = LEAF[which]
