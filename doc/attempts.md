@@ -125,7 +125,7 @@ where the window needs the level low.
    shaper's zero shows. Not kept (ENC would pass 200 e- at ff_hot; the
    undershoot row fails).
 
-5. The preamp's in-band share after fbbias's replica moved onto the preamp's
+8. The preamp's in-band share after fbbias's replica moved onto the preamp's
    gates (release 0.4, supply bench, schematic, whole channel): the replica's
    va now follows in on a step and the channel read 0.289 fC at tt (0.198
    before); Mc's gate capacitor to vdd 2.5 -> 2.0 pF gave 0.44, 3.0 pF 0.156,
@@ -191,3 +191,33 @@ little (~1 dB by the same figures).
    cascoded or gain-boosted sink needs more than pre's 0.30 V rest at ff_hot
    (two saturated NMOS with 20 mV each), so the sink's stack, not a device
    size, is what stands between the preamp and 60 dB.
+2. Half the output branch's current (Mns and Rsn at 11 units, 55 uA; M4 at
+   187 fingers with R4 at m = 93; Mc at 22 fingers so that Mcr's density
+   holds the fold's law), release 0.4's leaves with the extracted fbcore,
+   model bench at tt, pulse at tt and ss_hot, margins, loop_preamp,
+   startup, tail, linearity and overload at the five corners: k / kdc0
+   4.74 % off (8.27 % before), pz_residual 0.48 % at tt and 0.59 % at
+   ss_hot, ENC 153 e- at tt, tpeak 68.0 ns at ss_hot (66.7 before), phase
+   margin 92.5..95.1 deg, start-up <= 17.9 us, INL <= 0.75 %; but margin_min
+   fell to 12.8 mV at ss_hot: the half-width Mc needs more V_SG for the
+   edge's surge, the fold lifts and M4 is left 12.8 mV over V_DSsat in the
+   20 fC edge at 50 nA. Not kept (margin_min is met at every corner
+   without it).
+3. As 2 with Mc at its 44 fingers (Mcr and fbbias's Mccr at twice their
+   width, the same density; margins and pulse at tt, ss_hot, ff_hot, model
+   at tt): k / kdc0 5.17 % off, pz_residual 0.54 / 0.64 / 0.62 % at tt /
+   ss_hot / ff_hot, margin_min 18.1 mV at ss_hot (M4 in the edge). Not
+   kept, for the same reason.
+4. The output branch at 30 uA (Mns 6 units, M4 182 fingers, Mc 12 fingers;
+   model at tt, pulse at tt and ss_hot): k / kdc0 3.01 % off, pz_residual
+   0.34 % at tt and 0.46 % at ss_hot, but tpeak 70.6 ns at ss_hot (the
+   preamp's rise, tpre 7.1 ns at tt against 4.1 ns): the locked tpeak row
+   fails. Not kept.
+
+Analysis: each halving of the branch's current buys ~3 % of k / kdc0 and
+costs the fold's room in the edge and the preamp's rise, which the
+margin_min and tpeak rows bound; 2 % needs the sink's r_o raised without
+its current lowered, i.e. a second saturated device under pre, which the
+0.30 V of pre's rest when fast and hot does not hold. Best figures: k /
+kdc0 7.9..11 % off at the five corners, pz_residual 0.61..0.89 % (release
+0.4's kept cut, signoff run).
