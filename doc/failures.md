@@ -471,3 +471,14 @@ benches/crossings.toml.
     va rest lowest there while the rppd drop is 10 % high. Fix: 18 kohm per unit
     (22 before): 25.9 mV there; the cost is 0.6 e- of ENC at tt and 0.8 dB of the
     preamp's loop gain (k 14.69 -> 14.61 at tt, model bench).
+
+### the merged channel
+
+93. **The split of XM3's gate capacitor (item 81) raised the channel's
+    in-band supply figure once the front end's share had changed** (supply
+    bench, the merged leaves with the extracted fbcore, five corners):
+    0.233 / 0.282 / 0.310 / 0.194 / 0.209 fC at tt / ss_cold / ss_hot /
+    ff_cold / ff_hot with the split, 0.153 / 0.147 / 0.151 / 0.201 / 0.211 fC
+    with the capacitor all to vdd. Cause: the shaper's fast charge, of the
+    other sign, cancels part of the front end's (the replica now on the
+    preamp's gates, failure 91). Fix: back to all to vdd (XCfc, 2 pF).
