@@ -1,13 +1,7 @@
-* digqpre -- the channel: charge-sensitive preamplifier, adaptive feedback,
-* nonlinear pole-zero, shaper and output buffer (IHP SG13G2). Not a listed cell:
-* the benches include this file; the leaves are spice/{bias,preamp,fbcore,
-* fbbias,polezero,shaper,buffer}.spice.
-* Ports:
-*   in    detector input, virtual ground at V_GS(M1); collected electrons pull
-*         charge out of it (pre rises, out falls)
-*   out   negative-going shaped pulse on its baseline, drives the 1 pF ADC capacitor
-*   iref  10 uA reference current in (sets every bias current and I2')
-*   vdd   1.08..1.32 V;  vss  ground
+* digqpre -- the channel: charge amplifier, adaptive feedback, nonlinear pole-zero, shaper, buffer
+* Not a listed cell: the benches include this file and the leaves are listed. in: detector input,
+* a virtual ground at V_GS(M1); out: negative-going pulse on its baseline into the 1 pF ADC capacitor;
+* iref: 10 uA reference in; vdd 1.08..1.32 V; vss.
 .subckt digqpre in out iref vdd vss
 Xbias iref ib_pre ib_fb ib_sh ib_buf vdd vss bias ; 10 uA to each block
 Xpre  in pre ib_pre pbf nbf vcp vdd vss preamp    ; charge amplifier, Cf 100 fF
