@@ -400,7 +400,7 @@ class Sheet:
                 if g != "vg":
                     continue
                 ds = {d, s}
-                if ds == {"vg", "va"}:
+                if ds == {"vd", "va"}:
                     n += mult
                 elif ds == {"shin", "pre"}:
                     k += mult

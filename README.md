@@ -14,15 +14,23 @@ A scaled copy of the feedback device (M3, k units) with k units of Cf's
 capacitor (C1) cancels the feedback pole, its nonlinearity included, straight
 into the shaper's virtual ground.
 
-This is release 0.3. Every block is transistors and the review of release
-0.1 (RV1 to RV5) is answered at every corner where it could be
-(doc/review.md); the core, fbcore (M2, the 16 units of M3, the 100 units of
-M2' and their dummies), is drawn by layout/fbcore.py on the kit's PCells,
-DRC and LVS clean, and every row of the channel simulates its extraction.
-Release 0.3 adds a timed real-number SystemVerilog model (model/digqpre.sv,
-Icarus Verilog) whose parameters come from block simulations of the
-transistors at the corner judged, held to the transistors on the 10 fC peak
-at every corner, and the datasheet, doc/datasheet.md.
+This is release 0.4. Every block is transistors; the core, fbcore (M2, the
+16 units of M3, the 100 units of M2' and their dummies), is drawn by
+layout/fbcore.py on the kit's PCells, DRC and LVS clean, and every row of
+the channel simulates its extraction; a timed real-number SystemVerilog
+model (model/digqpre.sv, Icarus Verilog) takes its parameters from block
+simulations at the corner judged. Release 0.4 answers the review of
+release 0.3 (RV6 to RV9, the review table): M2' carries I2' from its own
+drain node vd, held ~4.5 UT below va by a small loop in fbbias that drives
+the gates vg, so the I2' sink no longer sits at vg and every device keeps
+20 mV over V_DSsat at every corner; va comes from a replica of 16 of M1's
+fingers on the preamp's own mirror chain; every leaf is written as the
+project's style asks; and `make crossings` runs the shortest benches at the
+twelve crossings of MOS, passive and supply corners
+(the crossing record). What stays open is in signoff/pending: the
+supply rows (RV5), the pole-zero's residual (RV8), va - in in mismatch
+(RV6), the gain over vdd, four crossing cases, and the peak hold and the
+column, not built yet.
 
 ## Block diagram
 
@@ -39,8 +47,9 @@ at every corner, and the datasheet, doc/datasheet.md.
   (virtual ground,  NMOS folded cascode      (rises for collected    (virtual     bridged-T,     NMOS source     Cadc 1 pF
    V_GS(M1) ~0.38 V)                          electrons)              ground      Q = 0.707,     follower
                                                                       = in)       tau1 lowpass
-  va, vg <-- [fbbias: one-finger replica of M1's branch in unity feedback = V_GS(M1);
-              I2' = 0.26 uA through fbcore.M2' (n = 100 units of 2u x 4u) to vg]
+  va, vg, vd <-- [fbbias: 16-finger replica of M1's branch in unity feedback = V_GS(M1);
+                  I2' = 0.26 uA through fbcore.M2' (n = 100 units of 2u x 4u) from va to vd;
+                  a PMOS pair holds va - vd ~4.5 UT by driving the gates vg]
 ```
 
 | port | direction | level (tt) | meaning |
@@ -60,8 +69,8 @@ dummies, in its own n-well tied to va; substrate rings on the port vss.
 
 ## Results
 
-From `signoff run` of release 0.3 on both configurations, as CI runs it
-(CI's `bash .ci/run` on a clean clone of main at ba8e837 with ../shared beside it and an empty HOME, 2026-12-23 18:19 to 18:25 UTC, exit 0; `signoff run --release` of ddb35f7, whose leaves differ from it only in comments, gave the same figures): the leaves bias, preamp, fbbias, polezero, shaper and buffer
+From `signoff run` of release 0.4 on both configurations, as CI runs it
+(CI_RUN_NAME): the leaves bias, preamp, fbbias, polezero, shaper and buffer
 are schematics with estimated wire loads between blocks; fbcore is its
 extracted layout (C only) in every row; the model row compares the model with
 that channel. signoff's table calls such rows "met on the schematic", since
@@ -72,29 +81,41 @@ row with its least, typical and greatest figure.
 
 | row of the specification | limit | result (schematic, extracted core) | status |
 |---|---|---|---|
-| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 156 e- at tt, 175 e- at ff_hot | met (stretch missed at tt, ss_hot, ff_hot) |
-| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 7.12 mV/fC at tt; 0.919 .. 1.084 | met |
-| feedback resistance, largest over smallest (extracted core) | <= 2.0 | 5.72 .. 9.84 MOhm, 1.72 | met |
-| peaking time at 1 pF | 35 .. 70 ns | 45.5 .. 66.8 ns (55.6 at tt) | met |
-| INL over 0 .. 20 fC at 0 and 50 nA | <= 1 % | 0.80 % (ff_cold, 0 nA) | met |
-| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 0.28 % (ss_cold); samples <= 0.10 % at tt, <= 0.33 % at ss_hot | met |
-| power at tt, 1.2 V | <= 2.4 mW | 1.68 mW | met |
-| output peak at 5 fC (function) | >= 30 mV | 35.6 mV at tt, 32.7 mV at ss_hot | met |
-| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 94 deg; 79 deg | met |
-| start-up after a 1 us supply ramp | <= 20 us | 17.9 us (ss_hot) | met |
-| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 8.0 % (ff_hot) | missed (stretch) |
-| model against transistors, 10 fC peak at 0 nA | <= 5 % | 0.15 % at tt, 0.44 % at ss_cold (at 50 nA, printed only: 0.78 .. 1.63 %) | met |
+| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 156.5 e- at tt, 175.4 e- at ff_hot | met (stretch missed at tt, ss_hot, ff_hot) |
+| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 7.07 mV/fC at tt; 0.921 .. 1.083 | met |
+| feedback resistance, largest over smallest (extracted core) | <= 2.0 | 5.97 .. 10.04 MOhm, 1.68 | met |
+| peaking time at 1 pF | 35 .. 70 ns | 45.5 .. 66.7 ns (55.5 at tt) | met |
+| INL over 0 .. 20 fC at 0 and 50 nA | <= 1 % | 0.88 % (ff_cold, 0 nA) | met |
+| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 0.37 % (ss_cold); samples <= 0.18 % at tt, <= 0.42 % at ss_hot | met |
+| power at tt, 1.2 V | <= 2.4 mW | 1.88 mW | met |
+| output peak at 5 fC (function) | >= 30 mV | 35.3 mV at tt, 32.6 mV at ss_hot | met |
+| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 94 deg; 78 deg | met |
+| start-up after a 1 us supply ramp | <= 20 us | 18.2 us (ss_hot) | met |
+| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 8.7 % (ff_hot) | missed (stretch) |
+| model against transistors, 10 fC peak at 0 nA | <= 5 % | 0.26 % at tt, 0.58 % at ff_hot | met |
+
+The project's own rows from the reviews hold in the same run but for those
+in signoff/pending: every device >= 20 mV over V_DSsat at rest and through
+20 fC at 0 and 50 nA (least 21.4 mV, ss_hot), V_SD(M2') >= 4.33 UT, vg >=
+0.108 V, the loops of fbbias at 65.8 deg (vg) and 77.8 deg (replica) or
+more; open, with their figures and attempts ("Attempts on rows still unmet"): supply_dc
+0.35..0.39 V/V and supply_inband 0.147..0.211 fC (RV5), the pole-zero's k
+off kdc0 by 6.5..11.2 % and its residual 0.61..0.89 % of the peak 0.5 us
+after 5 fC (RV8), va - in up to 3.33 mV and Rf's spread 2.08 over 20
+samples at ss_hot and ff_cold (RV6), and the gain over vdd at tt, 0.986 /
+1.012 of its 1.2 V value. make crossings (the crossing record) holds
+every row at the twelve crossings but for the supply and pole-zero rows,
+sha's lowest level at four crossings and the preamp's M4 at two.
 
 The core alone, `signoff run signoff/fbcore.toml` on its layout: DRC clean,
 LVS matched, core_ratio (M3's current over 16 times M2's, pre 5 to 200 mV
-above in, extracted) at most 6e-9 % against 1 %; the kit's KLayout LVS deck
-matches too (`make lvs-klayout`). Rows of the project that stay open, with
-their figures, are in signoff/pending (the I2' sink's saturation margin; the
-supply rows of RV5), each with its attempts in doc/attempts.md; so
-`signoff run --release` says SIGNOFF PASS for the core and SIGNOFF FAIL for
-the channel (doc/records/release-0.3.md). The plots in doc/ are drawn by
-scripts/plots.py from the same run (schematic leaves with the extracted core;
-Rf against leakage from the model bench's block runs).
+above in, extracted) at most 7.3e-9 % against 1 %; the kit's KLayout LVS deck matches too
+(`make lvs-klayout`). So `signoff run` says SIGNOFF PASS for the core and
+SIGNOFF OPEN for the channel, whose open items are all in signoff/pending;
+a release run of the channel (`--release`) would say SIGNOFF FAIL while
+they stand. The plots in doc/ are drawn by scripts/plots.py from the same
+run (schematic leaves with the extracted core; Rf against leakage from the
+model bench's block runs).
 
 ## The model
 
@@ -127,7 +148,10 @@ On a machine with ngspice, KLayout, Icarus Verilog, the IHP SG13G2 kit under $PD
 `make loop_preamp` take the rows' leakage and detector values); `make gds`,
 `make lvs-klayout` and `make layout-png` serve the drawn core; `make
 datasheet` redraws the plots and doc/datasheet.md from the last signoff run
-(needs matplotlib), `make enc_cdet` the ENC against detector capacitance.
+(needs matplotlib), `make enc_cdet` the ENC against detector capacitance;
+`make crossings` runs pulse, shaper_q, tail, margins, supply and decay at tt
+and the twelve crossings of benches/crossings.toml (outside CI, ~5 minutes
+on 6 cores) and writes doc/records/crossings.md, misses included.
 
 ## Sign-off
 
@@ -142,11 +166,13 @@ that all that failed stands in signoff/pending, each row with its reason.
 ## Documents
 
 - doc/datasheet.md: the datasheet, generated by scripts/datasheet.py.
-- doc/review.md: the design reviews' findings (RV1 to RV5, DR1 to DR10),
+- doc/review.md (the review table): the design reviews' findings (RV1 to RV9, DR1 to DR10),
   each with its run, figure and status.
 - doc/attempts.md: the attempts on each row still unmet.
 - doc/failures.md: design failures met, with cause and fix.
 - doc/design_review.rst: cases from reviews of the plan that held.
-- doc/records/: the model's long records and what `signoff run --release` said.
+- doc/records/: the model's long records, what `signoff run --release` said,
+  and the crossing records (crossings.md of this release, crossings-0.3.md
+  of release 0.3's circuits; make crossings).
 - model/README.md: how to use the model.
 - benches/measure.py: the measurements (numpy, scipy); tests in tests/.
