@@ -27,7 +27,7 @@ says so. The tables further down keep the figures of the runs they name.
 | RV6 | Rf varies from channel to channel more than over corners (va - in -4.8..+6.0 mV in mismatch) | decay with 20 fixed-seed samples at ss_hot and at ff_cold: rows va_in_mismatch (every sample's \|va - in\| at rest) and the goal rf_mismatch_spread (largest Rf over the smallest across both corners' samples) | \|va - in\| at most 3.33 mV at ss_hot and 2.68 mV at ff_cold (the same benches on release 0.3's circuits: -7.7..+12.2 mV); Rf 9.11..10.93 MOhm at ss_hot, 5.25..6.72 MOhm at ff_cold: 2.08 (3.29 on release 0.3's circuits, scratch bench of the same deck); nominal va - in -0.20 / -0.18 / -0.36 / -0.04 / -0.23 mV | open (pending, three attempts): the replica is 16 of M1's fingers on the preamp's own mirror chain, so only its fingers' thresholds mismatch M1; 2 mV in every sample needs ~48 fingers (0.5 mA more) |
 | RV7 | the crossings eat the gain and level margins | make crossings: pulse, shaper_q, tail, margins, supply, decay at tt and twelve crossings (ss MOS at 1.32 V; ff MOS at 1.08 V; ss MOS with bcs and ff MOS with wcs passives; tt with wcs and bcs) | gain over tt's 0.912..1.0997 (1.101 on release 0.3's circuits at ss MOS, bcs, -40 C, 1.32 V); the I2' sink >= 25.8 mV at every crossing (11.7 before); the shaper's XM2 29 mV (15.5 before); lowest sha 0.233 / 0.261 V at ff MOS 1.08 V cold / hot, 0.278 V at ss MOS bcs cold, 0.294 V at ff MOS wcs 1.08 V hot (row 0.30 V); the preamp's M4 8.5 mV at ss MOS bcs 85 C and 17.2 mV at ff MOS 1.08 V 85 C (20 mV) | open on the cases listed in signoff/pending (crossings-sha-room, crossings-margin, and the supply and pole-zero rows, which miss at every crossing as at the corners); the rest met. The passive crossings cannot be rows: a row's `at` sets vdd and temp, not the MOS or passive corner |
 | RV8 | the pole-zero leaves ~10 % of the charge on a ~1 us tail | model bench (row pz_k: \|k / kdc0 - 1\|); pulse bench (row pz_residual: out 0.5 us after 5 fC, of the peak) | k / kdc0 off by 8.27 / 6.50 / 8.60 / 8.11 / 11.17 %; pz_residual 0.77 / 0.69 / 0.88 / 0.61 / 0.89 % | open (pending, four attempts): the preamp's open-loop gain (~50 dB) is set by its one sink under pre (r_o (1 + gm Rsn) ~41 kOhm); halving the branch's current reaches 4.7 % but costs margin_min at ss_hot, 30 uA reaches 3.0 % but puts tpeak at 70.6 ns at ss_hot |
-| RV9 | project files name who did the work; sources begin with stale figures and history | the before-stop check of project words (git grep over the tree); a read of every leaf, bench and document | no file names an issue, a lead, a helper or a designer; every leaf (spice/*.spice) begins with its title line, ports on the .subckt line, short reasons beside the devices, no run figures; history moved to Design failures (items 77 to 93 for this release) | closed |
+| RV9 | project files name who did the work; sources begin with stale figures and history | the before-stop check of project words (git grep over the tree); a read of every leaf, bench and document | no file names who did the work or why it was asked; every leaf (spice/*.spice) begins with its title line, ports on the .subckt line, short reasons beside the devices, no run figures; history moved to Design failures (items 77 to 93 for this release) | closed |
 
 Other findings of the same run: margin_min 53.8 / 50.2 / 21.4 / 86.2 /
 25.1 mV (met at every corner: the I2' sink sits at M2''s drains vd, held
