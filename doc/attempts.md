@@ -143,7 +143,27 @@ where the window needs the level low.
    capacitance-multiplier supply of the preamp's bias branches; M4's own gate
    must stay referred to vdd (its V_SG), so only Mb2's and branch C's would move.
 
-In-band: with the lift quiet the channel still reads 0.118 fC at tt and
+9. The follower's drain through 10 kOhm with 30 pF of NMOS gate (release
+   0.4's shaper and buffer, supply bench at ff_hot with each block's supply
+   stepped alone, scratch deck): the buffer's share of the in-band step fell
+   from 1.02 to 0.39 mV at out, but the follower's gain fell 1.3 % at tt and
+   1.8 % at ss_hot; a cascode on that drain has no room at 1.08 V. Not kept
+   (Design failures, 80).
+10. XM3's cascode-gate capacitor split, 0.65 to vdd and 0.35 to vss, so that
+   a supply step puts no fast charge into shin (Design failures, 81): on
+   release 0.4's merged leaves with the extracted fbcore (supply bench, five
+   corners) the channel read 0.233 / 0.282 / 0.310 / 0.194 / 0.209 fC
+   against 0.153 / 0.147 / 0.151 / 0.201 / 0.211 fC with it all to vdd,
+   since the shaper's fast charge offsets part of the front end's. Not kept
+   (Design failures, 93).
+
+Best figures of release 0.4 (signoff run, schematic leaves with the
+extracted core): supply_dc 0.35..0.39 V/V, supply_inband 0.147..0.211 fC
+(tt / ss_cold / ss_hot / ff_cold / ff_hot 0.153 / 0.147 / 0.151 / 0.201 /
+0.211 fC). The rows stay open with attempts 5 to 10 on the circuits of
+release 0.4.
+
+In-band (release 0.3): with the lift quiet the channel still reads 0.118 fC at tt and
 0.221 fC at ff_hot, mostly the front end's (attempt 1). Best figures: 0.35
 V/V (tt, ss_hot) and 0.13 fC (ss_cold). Reaching 0.2 V/V needs a
 process-free reference of about 0.5 V within 15 mV, which the channel does
