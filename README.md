@@ -70,7 +70,7 @@ dummies, in its own n-well tied to va; substrate rings on the port vss.
 ## Results
 
 From `signoff run` of release 0.4 on both configurations, as CI runs it
-(CI's `bash .ci/run` on a clean clone of main at 2a628ae with ../shared beside it and an empty HOME, 2026-12-23 23:48 to 23:54 UTC, exit 0; the datasheet and plots were drawn from that run): the leaves bias, preamp, fbbias, polezero, shaper and buffer
+(CI's `bash .ci/run` on a clean clone of main at f6f7aa3 with ../shared beside it and an empty HOME, 2026-12-23 23:56 to 2026-12-24 00:02 UTC, exit 0; the datasheet and plots were drawn from that run): the leaves bias, preamp, fbbias, polezero, shaper and buffer
 are schematics with estimated wire loads between blocks; fbcore is its
 extracted layout (C only) in every row; the model row compares the model with
 that channel. signoff's table calls such rows "met on the schematic", since
