@@ -23,7 +23,9 @@ import datetime
 import os
 import subprocess
 import sys
-import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runfiles as rf  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CROSSINGS = os.path.join("benches", "crossings.toml")
@@ -36,26 +38,18 @@ class RecordError(RuntimeError):
     """A record that can't be written from what the run left."""
 
 
-def load_config(path, seen=None):
-    """A configuration with its includes: (corners, rows) as lists of dicts."""
-    seen = seen or set()
-    full = os.path.join(ROOT, path)
-    if full in seen:
-        raise RecordError(f"{path}: included twice")
-    seen.add(full)
+def load_config(path):
+    """A configuration with its includes (scripts/runfiles.py's reader), paths
+    from the project's root: (corners, rows) as lists of dicts."""
+    cwd = os.getcwd()
     try:
-        with open(full, "rb") as f:
-            cfg = tomllib.load(f)
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise RecordError(f"{path}: can't read ({exc})") from exc
-    corners, rows = [], []
-    if "include" in cfg:
-        c, r = load_config(cfg["include"], seen)
-        corners += c
-        rows += r
-    corners += cfg.get("corner", [])
-    rows += cfg.get("spec", [])
-    return corners, rows
+        os.chdir(ROOT)
+        cfg = rf.config(path)
+    except rf.RunFileError as exc:
+        raise RecordError(str(exc)) from exc
+    finally:
+        os.chdir(cwd)
+    return cfg["corner"], cfg["spec"]
 
 
 def crossing_corners():

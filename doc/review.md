@@ -16,8 +16,10 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot.
 ## Review of release 0.3 (RV6 to RV9)
 
 Figures from the signoff run of release 0.4 (`signoff run
-signoff/digqpre.toml`, schematic leaves with fbcore's extracted layout,
-the five corners, listed tt / ss_cold / ss_hot / ff_cold / ff_hot), and
+signoff/digqpre.toml` in CI's `bash .ci/run` on a clean clone of main at
+f6f7aa3, 2026-12-23 23:56 UTC; schematic leaves with fbcore's extracted
+layout, the five corners, listed tt / ss_cold / ss_hot / ff_cold /
+ff_hot), and
 from make crossings (doc/records/crossings.md, the same leaves; the
 circuits of release 0.3 in doc/records/crossings-0.3.md) where a line
 says so. The tables further down keep the figures of the runs they name.
