@@ -18,7 +18,7 @@
 //   (2) cf dv/dt     = i_p - I_f,  dI_f/dv = G(I_f)    pre = v above its rest level;
 //       so dI_f/dt = G(I_f) (i_p - I_f) / cf            the feedback current follows i_p
 //       through a pole cf/G(I_f) that moves with I_f; v = V(I_f) = int_0^I_f dI / G(I)
-//   (3) i_sh = k i_p + (kdc(I_f) - k) I_f               pole-zero: C1 = k Cf, M3 = kdc x M2
+//   (3) i_sh = k i_p + (kdc(I_f) - k) I_f               pole-zero: C1 ~ k cf_eff, M3 = kdc x M2
 //   (4) y_sh = H0(s) i_sh, H0 = (1 + s tauz) / (1 + s tau0/q + (s tau0)^2)
 //       sha  = sha0 - rsh y_sh                          bridged-T shaper, DC transimpedance rsh
 //   (5) tau1 dy_1/dt = y_sh - y_1,  sho = sha0 - rsh y_1    the tau1 lowpass

@@ -7,7 +7,7 @@ Xbias iref ib_pre ib_fb ib_sh ib_buf vdd vss bias ; 10 uA to each block
 Xpre  in pre ib_pre pbf nbf vcp vdd vss preamp    ; charge amplifier, Cf 100 fF
 Xfbc  in pre shin vg va vd vss fbcore             ; M2 (Rf), M3 (k units), M2' (n units) from va to vd
 Xfbb  va vg vd ib_fb pbf nbf vcp vdd vss fbbias   ; va = V_GS(M1) replica, I2' sink at vd, vg from its loop
-Xpz   pre shin polezero                           ; C1 = k units of Cf's capacitor
+Xpz   pre shin polezero                           ; C1 = k + 1 units of Cf's capacitor (k cf_eff)
 Xsh   shin sho ib_sh vdd vss shaper               ; bridged-T shaper and tau1 lowpass
 Xbuf  sho out ib_buf vdd vss buffer               ; source follower to the ADC capacitor
 * estimated wire loads (ideal C to vss), from a floorplan of the blocks in a row

@@ -31,7 +31,7 @@ XMc   pre vcp fold vdd sg13_lv_pmos w=352u l=0.5u ng=44
 XMns  pre nbf sn vss sg13_lv_nmos w=220u l=2u ng=44
 XRsn  sn vss vss rppd w=1u l=69.4u m=22          ; 22 x 18 kohm = 0.82 kohm: 0.09 V at 0.11 mA, = Rnd/22 (more drop leaves Mns no room when fast, hot, wcs)
 * --- Cf ---
-XCf   in pre cap_cmim w=8.1u l=8.1u              ; Cf = 100 fF: the MIM unit (polezero's C1 = 16 copies)
+XCf   in pre cap_cmim w=8.1u l=8.1u              ; Cf = 100 fF: the MIM unit (polezero's C1 = 17 copies)
 * --- branch B: 5 uA copy -> the NMOS reference nb of the sink ---
 XRb2  vdd sb2 vss rppd w=1u l=32.24u             ; 2 x Rb: 42 mV at 5 uA
 XMb2  nb ib sb2 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; one finger of Mb: 5 uA
