@@ -35,6 +35,10 @@ CORE_CONFIG = os.path.join("signoff", "fbcore.toml")
 PENDING = os.path.join("signoff", "pending")
 MODEL_README = os.path.join("model", "README.md")
 LAYOUT_PNG = "fbcore_layout.png"
+# how a row's figure is read, where its words leave it open
+INL_READING = (" (linearity bench: 21 charges, 0, 1, 2 .. 20 fC, one every 4 us in one run; the largest "
+               "residual from their least-squares line)")
+READING = {"inl": INL_READING}
 # the model bench's figures, as the model's interface names them
 MODEL_FIGS = ["peak_err_pct", "peak_model_mv", "peak_tr_mv", "peak_err50_pct", "cf_ff", "k",
               "rf0_mohm", "rf50_mohm", "rf100_mohm", "kdc0", "kdc50", "kdc100", "tpre_ns", "rsh_kohm",
@@ -143,14 +147,15 @@ def run_line(name, run_dir, rep):
 
 # ---------------------------------------------------------------- rows
 def where_parts(where):
-    """'tt', 'tt ileak=0', 'ss_hot sample 12' -> (corner, at, sample)."""
+    """'tt', 'tt ileak=0', 'ff_cold ileak=0 vdd=1.08', 'ss_hot sample 12' ->
+    (corner, at, sample); at holds one or more NAME=VALUE, space-separated."""
     parts = where.split()
     corner, at, sample = parts[0], None, None
     rest = parts[1:]
     if len(rest) == 2 and rest[0] == "sample":
         sample = int(rest[1])
-    elif len(rest) == 1 and "=" in rest[0]:
-        at = rest[0]
+    elif rest and all(p.count("=") == 1 for p in rest):
+        at = " ".join(rest)
     elif rest:
         raise SheetError(f"unparsed place '{where}' in values.csv")
     if corner not in rf.CORNERS:
@@ -170,9 +175,14 @@ def over(entries):
     what = f"{len(corners)} corners" if len(corners) > 1 else corners[0]
     if samples:
         what = f"{samples} mismatch samples at {what}"
-    if ats:
-        key = ats[0].split("=")[0]
-        what += f" x {key} = " + ", ".join(a.split("=")[1] for a in ats)
+    values = {}
+    for a in ats:
+        for part in a.split():
+            key, value = part.split("=")
+            if value not in values.setdefault(key, []):
+                values[key].append(value)
+    for key, vals in values.items():
+        what += f" x {key} = " + ", ".join(vals)
     return what
 
 
@@ -262,6 +272,7 @@ class Sheet:
         for row in cfg["spec"]:
             name = row["name"]
             about = row["about"]
+            shown = about + READING.get(name, "")
             if about not in status:
                 raise SheetError(f"row {name} ('{about}') is not in {run_dir}/spec/table.md")
             st = status_word(status[about])
@@ -276,12 +287,12 @@ class Sheet:
             if not entries:
                 if st != "not measured":
                     raise SheetError(f"row {name} has no figure in values.csv but its status is '{st}'")
-                out.append([f"`{name}`{mark}", about, kind, limit_text(row, self.recorders), "not measured",
+                out.append([f"`{name}`{mark}", shown, kind, limit_text(row, self.recorders), "not measured",
                             "not measured", "not measured", row.get("unit", ""), "-", src, st])
                 self.lacks.append(f"row `{name}` ({about}): not measured in {run_dir}/")
                 continue
             vs = [e[1] for e in entries]
-            out.append([f"`{name}`{mark}", about, kind, limit_text(row, self.recorders), fmt(min(vs)),
+            out.append([f"`{name}`{mark}", shown, kind, limit_text(row, self.recorders), fmt(min(vs)),
                         typical(entries), fmt(max(vs)), row.get("unit", ""), over(entries), src, st])
         return out
 
@@ -357,6 +368,7 @@ class Sheet:
 
     def intro(self):
         n, k, m2 = self.core_counts()
+        c1 = self.c1_units()
         rf_v = self.row_values("rf_largest")
         q = self.per_corner("shaper_q", "shaper_q")
         tp = self.row_values("tpeak")
@@ -372,16 +384,35 @@ class Sheet:
             "input's level, and a sink draws I2' from va through "
             f"n = {n} diode-connected copies of M2 (M2') to the common gate vg, so that Rf = n UT / I2', "
             "free of thresholds and mobility. A scaled copy of M2 "
-            f"(M3, k = {k} units sharing its gate and source) and k units of the feedback capacitor's MIM "
-            "(C1) send k times the input charge into the shaper's virtual ground: the feedback pole is "
+            f"(M3, k = {k} units sharing its gate and source) and C1, {c1} units of the feedback capacitor's "
+            "MIM (about k times the preamp's effective Cf, which holds M2's junctions and the finite gain's share), "
+            "send k times the input charge into the shaper's virtual ground: the feedback pole is "
             "cancelled with its nonlinearity, whatever the leakage. The shaper is a folded cascode with "
             "bridged-T feedback and a lowpass, and an NMOS source follower drives the ADC's sampling "
             f"capacitor. In the signoff run ({lab}; M2, M3 and M2' counted in the extracted core: "
             f"{m2}, {k} and {n} units), Rf reads {span(rf_v)} MOhm over the five corners (largest over "
-            f"smallest {fmt(spread)}), the shaper's Q {span(q.values())}, the gain {fmt(gain)} mV/fC at tt "
+            f"smallest {fmt(spread)}), "
+            f"the shaper's Q {span(q.values())}, the gain {fmt(gain)} mV/fC at tt "
             f"and the peaking time {span(tp)} ns.",
             "",
         ]
+
+    def c1_units(self):
+        """Units of Cf's MIM in C1, from the run's polezero netlist."""
+        path = rf.need(os.path.join(rf.CHANNEL, "netlists", "polezero.schematic.spice"))
+        units = 0
+        with open(path) as f:
+            for line in f:
+                t = line.split(";")[0].split()
+                if t and t[0].upper().startswith("X") and "cap_cmim" in t:
+                    mult = 1
+                    for p in t:
+                        if p.lower().startswith("m="):
+                            mult = int(si(p[2:]))
+                    units += mult
+        if not units:
+            raise SheetError(f"{path}: no cap_cmim (C1) found")
+        return units
 
     def core_counts(self):
         """M2', M3 and M2 units in the run's extracted fbcore."""

@@ -10,9 +10,10 @@ Its feedback resistor is a PMOS whose gate is set by a replica of the input
 NMOS and an array of n copies of the feedback device ("CMOS preamplifier for
 low-capacitance detectors", sections 2.1 to 2.3): with M2, M3 and M2' in weak
 inversion the resistance is R = n UT / I2', free of thresholds and mobility.
-A scaled copy of the feedback device (M3, k units) with k units of Cf's
-capacitor (C1) cancels the feedback pole, its nonlinearity included, straight
-into the shaper's virtual ground.
+A scaled copy of the feedback device (M3, k units) with a capacitor C1 of k
+times the preamp's effective Cf (k + 1 units of Cf's capacitor) cancels the
+feedback pole, its nonlinearity included, straight into the shaper's virtual
+ground.
 
 This is release 0.4. Every block is transistors; the core, fbcore (M2, the
 16 units of M3, the 100 units of M2' and their dummies), is drawn by
@@ -38,7 +39,7 @@ column, not built yet.
             vdd 1.08..1.32 V
   iref -->[bias]--ib_pre, ib_fb, ib_sh, ib_buf (10 uA sunk from each block)
   10 uA
-                      Cf 100 fF                    C1 = k Cf (k = 16)
+                      Cf 100 fF                    C1 = 17 Cf (k = 16)
             +--------||--------+          +-----------||-----------+
             |   M2 (1 unit)    |          |  M3 (k units)          |
             +---<PMOS>---------+          +------<PMOS>------------+
@@ -55,7 +56,7 @@ column, not built yet.
 | port | direction | level (tt) | meaning |
 |---|---|---|---|
 | in | input | 0.38 V (V_GS of M1; 0.30 to 0.47 V over corners) | detector node; collected electrons pull charge out of it |
-| out | output | baseline 0.47 V (0.37 V at ss_cold) | negative-going semi-Gaussian pulse, 7.1 mV/fC at tt, into a 1 pF ADC sampling capacitor |
+| out | output | baseline 0.48 V (0.37 V at ss_cold) | negative-going semi-Gaussian pulse, 7.5 mV/fC at tt, into a 1 pF ADC sampling capacitor |
 | iref | input | ~0.64 V | 10 uA reference current into the channel |
 | vdd, vss | supply | 1.2 V, 0 V | 1.08 to 1.32 V |
 
@@ -69,8 +70,10 @@ dummies, in its own n-well tied to va; substrate rings on the port vss.
 
 ## Results
 
-From `signoff run` of release 0.4 on both configurations, as CI runs it
-(CI's `bash .ci/run` on a clean clone of main at f6f7aa3 with ../shared beside it and an empty HOME, 2026-12-23 23:56 to 2026-12-24 00:02 UTC, exit 0; the datasheet and plots were drawn from that run): the leaves bias, preamp, fbbias, polezero, shaper and buffer
+From `signoff run` on both configurations of release 0.4 with C1 at 17
+units and the lift's divider at b = 0.4835 (the channel 2026-12-24 17:06
+to 17:14 UTC, the core 16:51 UTC, on the circuits, benches and rows of
+commit 6b13a00; the datasheet and plots were drawn from that run): the leaves bias, preamp, fbbias, polezero, shaper and buffer
 are schematics with estimated wire loads between blocks; fbcore is its
 extracted layout (C only) in every row; the model row compares the model with
 that channel. signoff's table calls such rows "met on the schematic", since
@@ -81,26 +84,26 @@ row with its least, typical and greatest figure.
 
 | row of the specification | limit | result (schematic, extracted core) | status |
 |---|---|---|---|
-| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 156.5 e- at tt, 175.4 e- at ff_hot | met (stretch missed at tt, ss_hot, ff_hot) |
-| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 7.07 mV/fC at tt; 0.921 .. 1.083 | met |
-| feedback resistance, largest over smallest (extracted core) | <= 2.0 | 5.97 .. 10.04 MOhm, 1.68 | met |
-| peaking time at 1 pF | 35 .. 70 ns | 45.5 .. 66.7 ns (55.5 at tt) | met |
-| INL over 0 .. 20 fC at 0 and 50 nA | <= 1 % | 0.88 % (ff_cold, 0 nA) | met |
-| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 0.37 % (ss_cold); samples <= 0.18 % at tt, <= 0.42 % at ss_hot | met |
+| ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 152.5 e- at tt, 171.0 e- at ff_hot | met (stretch missed at tt, ss_hot, ff_hot) |
+| gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 7.46 mV/fC at tt; 0.921 .. 1.082 | met |
+| feedback resistance, largest over smallest (extracted core) | <= 2.0 | 5.96 .. 10.03 MOhm, 1.68 | met |
+| peaking time at 1 pF | 35 .. 70 ns | 45.6 .. 67.0 ns (55.8 at tt) | met |
+| INL over 0 .. 20 fC at 0 and 50 nA (21 charges, 1 fC apart) | <= 1 % | 0.63 % (ff_cold, 0 nA); 0.75 % with fast MOS, bcs passives at 1.08 V, -40 C | met |
+| undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 0.83 % (ss_hot); samples <= 0.61 % at tt, <= 1.01 % at ss_hot | met |
 | power at tt, 1.2 V | <= 2.4 mW | 1.88 mW | met |
-| output peak at 5 fC (function) | >= 30 mV | 35.3 mV at tt, 32.6 mV at ss_hot | met |
-| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 94 deg; 78 deg | met |
+| output peak at 5 fC (function) | >= 30 mV | 37.3 mV at tt, 34.4 mV at ss_hot | met |
+| phase margin, preamp at 0.5 and 1 pF; shaper | >= 60 deg | 94.7 deg; 78.6 deg | met |
 | start-up after a 1 us supply ramp | <= 20 us | 18.2 us (ss_hot) | met |
-| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 8.7 % (ff_hot) | missed (stretch) |
-| model against transistors, 10 fC peak at 0 nA | <= 5 % | 0.26 % at tt, 0.58 % at ff_hot | met |
+| 20 fC peak at 100 nA against none (stretch) | <= 2 % | 6.0 % (ff_hot) | missed (stretch) |
+| model against transistors, 10 fC peak at 0 nA | <= 5 % | 0.07 % at tt, 0.58 % at ss_cold | met |
 
 The project's own rows from the reviews hold in the same run but for those
 in signoff/pending: every device >= 20 mV over V_DSsat at rest and through
-20 fC at 0 and 50 nA (least 21.4 mV, ss_hot), V_SD(M2') >= 4.33 UT, vg >=
-0.108 V, the loops of fbbias at 65.8 deg (vg) and 77.8 deg (replica) or
+20 fC at 0 and 50 nA (least 22.1 mV, ss_hot), V_SD(M2') >= 4.33 UT, vg >=
+0.108 V, the loops of fbbias at 65.8 deg (vg) and 77.9 deg (replica) or
 more; open, with their figures and attempts ("Attempts on rows still unmet"): supply_dc
-0.35..0.39 V/V and supply_inband 0.147..0.211 fC (RV5), the pole-zero's k
-off kdc0 by 6.5..11.2 % and its residual 0.61..0.89 % of the peak 0.5 us
+0.36..0.40 V/V and supply_inband 0.149..0.209 fC (RV5), the pole-zero's k
+off kdc0 by 0.7..5.6 % and its residual 0.22..0.53 % of the peak 0.5 us
 after 5 fC (RV8), va - in up to 3.33 mV and Rf's spread 2.08 over 20
 samples at ss_hot and ff_cold (RV6), and the gain over vdd at tt, 0.986 /
 1.012 of its 1.2 V value. make crossings (the crossing record) holds

@@ -161,7 +161,10 @@ Best figures of release 0.4 (signoff run, schematic leaves with the
 extracted core): supply_dc 0.35..0.39 V/V, supply_inband 0.147..0.211 fC
 (tt / ss_cold / ss_hot / ff_cold / ff_hot 0.153 / 0.147 / 0.151 / 0.201 /
 0.211 fC). The rows stay open with attempts 5 to 10 on the circuits of
-release 0.4.
+release 0.4. Now, with C1 at 17 units and the lift's divider at b = 0.4835
+(Design failures, 94 and 95; signoff run of the channel, 2026-12-24 17:06
+UTC): supply_dc 0.378 / 0.381 / 0.358 / 0.398 / 0.371 V/V (b's share of vdd
+is 1.7 % larger), supply_inband 0.152 / 0.149 / 0.153 / 0.198 / 0.209 fC.
 
 In-band (release 0.3): with the lift quiet the channel still reads 0.118 fC at tt and
 0.221 fC at ff_hot, mostly the front end's (attempt 1). Best figures: 0.35
@@ -257,13 +260,24 @@ little (~1 dB by the same figures).
    preamp's rise, tpre 7.1 ns at tt against 4.1 ns): the locked tpeak row
    fails. Not kept.
 
+5. C1 at 17 units of Cf's MIM, not 16, for cf_eff's mean excess over Cf
+   (the INL case with fast MOS at 1.08 V and -40 C, Design failures, items
+   94 and 95; signoff run of the channel with the lift's b at 0.4835,
+   schematic leaves with the extracted core): k / kdc0 2.55 / 0.68 / 2.90 /
+   2.37 / 5.60 % off at tt / ss_cold / ss_hot / ff_cold / ff_hot,
+   pz_residual 0.36 / 0.22 / 0.45 / 0.27 / 0.53 %. Kept. The spread over
+   corners stays: ff_hot's k is 4 % under ss_cold's, and an 18th unit would
+   add ~6 % to sha's 20 fC swing, over the 14 mV of room that sha keeps at
+   ss_cold (sha_room_pulse 0.314 V), while XM3 keeps 30 mV under the fold at
+   ss_hot for a higher lift.
+
 Analysis: each halving of the branch's current buys ~3 % of k / kdc0 and
 costs the fold's room in the edge and the preamp's rise, which the
 margin_min and tpeak rows bound; 2 % needs the sink's r_o raised without
 its current lowered, i.e. a second saturated device under pre, which the
-0.30 V of pre's rest when fast and hot does not hold. Best figures: k /
-kdc0 7.9..11 % off at the five corners, pz_residual 0.61..0.89 % (release
-0.4's kept cut, signoff run).
+0.30 V of pre's rest when fast and hot does not hold. C1 can answer
+cf_eff's mean only (attempt 5). Best figures: k / kdc0 0.68..5.60 % off at
+the five corners, pz_residual 0.22..0.53 % (C1 at 17 units, signoff run).
 
 ## The stretch ENC of 150 e- and the shaper's lift (RW2)
 

@@ -6,14 +6,14 @@
 
 | run | folder | verdict (report.json) | date | inputs (report.json's sha256 against this tree) |
 |---|---|---|---|---|
-| the channel | build/signoff/digqpre/ (run 6156d686b1) | SIGNOFF OPEN (not a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-24 00:01 UTC | 21 of 22 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
-| the drawn core | build/signoff/fbcore/ (run 3d436ec748) | SIGNOFF PASS (not a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-23 23:56 UTC | 3 of 4 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
+| the channel | build/signoff/digqpre/ (run b60adb4838) | SIGNOFF OPEN (not a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-24 17:14 UTC | 21 of 22 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
+| the drawn core | build/signoff/fbcore/ (run 26bf82632a) | SIGNOFF PASS (not a release run, signoff 1.6c) | report.json holds no date; its file time 2026-12-24 16:51 UTC | 3 of 4 as in this tree; differing: build/gds/fbcore.gds (built, not committed: each build differs) |
 
-ENC against the detector capacitance: `build/signoff/digqpre.sim.enc_cdet/spec/enc_cdet/tt/` (signoff sim f59d750f50, the start of its run.log's sha256; not a sign-off).
+ENC against the detector capacitance: `build/signoff/digqpre.sim.enc_cdet/spec/enc_cdet/tt/` (signoff sim 2f9d374278, the start of its run.log's sha256; not a sign-off).
 
 ## What it is
 
-digqpre is a charge-sensitive preamplifier and semi-Gaussian shaper channel in IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). Its feedback resistor is a PMOS, M2, in weak inversion, whose gate is set by self-adaptive bias: a replica of the input NMOS's branch (fbbias) holds va at the input's level, and a sink draws I2' from va through n = 100 diode-connected copies of M2 (M2') to the common gate vg, so that Rf = n UT / I2', free of thresholds and mobility. A scaled copy of M2 (M3, k = 16 units sharing its gate and source) and k units of the feedback capacitor's MIM (C1) send k times the input charge into the shaper's virtual ground: the feedback pole is cancelled with its nonlinearity, whatever the leakage. The shaper is a folded cascode with bridged-T feedback and a lowpass, and an NMOS source follower drives the ADC's sampling capacitor. In the signoff run (schematic + extracted core; M2, M3 and M2' counted in the extracted core: 1, 16 and 100 units), Rf reads 5.97 .. 10 MOhm over the five corners (largest over smallest 1.68), the shaper's Q 0.687 .. 0.693, the gain 7.07 mV/fC at tt and the peaking time 45.5 .. 66.7 ns.
+digqpre is a charge-sensitive preamplifier and semi-Gaussian shaper channel in IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). Its feedback resistor is a PMOS, M2, in weak inversion, whose gate is set by self-adaptive bias: a replica of the input NMOS's branch (fbbias) holds va at the input's level, and a sink draws I2' from va through n = 100 diode-connected copies of M2 (M2') to the common gate vg, so that Rf = n UT / I2', free of thresholds and mobility. A scaled copy of M2 (M3, k = 16 units sharing its gate and source) and C1, 17 units of the feedback capacitor's MIM (about k times the preamp's effective Cf, which holds M2's junctions and the finite gain's share), send k times the input charge into the shaper's virtual ground: the feedback pole is cancelled with its nonlinearity, whatever the leakage. The shaper is a folded cascode with bridged-T feedback and a lowpass, and an NMOS source follower drives the ADC's sampling capacitor. In the signoff run (schematic + extracted core; M2, M3 and M2' counted in the extracted core: 1, 16 and 100 units), Rf reads 5.96 .. 10 MOhm over the five corners (largest over smallest 1.68), the shaper's Q 0.686 .. 0.693, the gain 7.46 mV/fC at tt and the peaking time 45.6 .. 67 ns.
 
 ## Pins, levels and polarity
 
@@ -22,7 +22,7 @@ Levels at rest from the pulse bench's operating point at each corner (schematic 
 | pin | direction | level | polarity and meaning |
 |---|---|---|---|
 | in | input | 0.38 V at tt; 0.296 .. 0.468 V | detector node, a virtual ground at the input NMOS's V_GS; collected electrons and the detector's leakage pull charge out of it (pre rises) |
-| out | output | 0.468 V at tt; 0.366 .. 0.558 V | baseline at rest; the pulse is negative-going from it: 7.07 mV/fC at tt, 6.51 .. 7.65 mV/fC over the corners; drives the ADC's sampling capacitor |
+| out | output | 0.476 V at tt; 0.372 .. 0.565 V | baseline at rest; the pulse is negative-going from it: 7.46 mV/fC at tt, 6.87 .. 8.07 mV/fC over the corners; drives the ADC's sampling capacitor |
 | iref | input | 0.639 V at tt; 0.522 .. 0.761 V | reference current pushed into the pin from vdd (10 uA in the run's decks); sets every bias current and I2' |
 | vdd | supply | 1.08 .. 1.32 V | the corners' supply |
 | vss | ground | 0 V | ground and substrate |
@@ -56,25 +56,25 @@ Every row of the channel's configuration (`signoff/digqpre.toml`: the locked lim
 
 | row | what | limit from | limit | least | typical (tt) | greatest | unit | over | from | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `function_tt` | Output peak at 5 fC, 1 pF, whole channel, typical | locked | >= 30 | 35.3 | 35.3 | 35.3 | mV | tt | schematic + extracted core | met |
-| `function` | Output peak at 5 fC, 1 pF, whole channel, every corner | locked | >= 30 | 32.6 | 35.3 | 38.3 | mV | 5 corners | schematic + extracted core | met |
-| `enc` | ENC at 1 pF, no leakage, by .noise with the extracted core | locked | <= 200 | 137 | 157 | 175 | e- | 5 corners | schematic + extracted core | met |
-| `enc_stretch` (stretch) | ENC at 1 pF, no leakage (stretch) | locked | <= 150 | 137 | 157 | 175 | e- | 5 corners | schematic + extracted core | missed (stretch) |
-| `gain_tt` (figure of a goal) | Gain at 5 fC, typical (reference for gain_rise and gain_fall) | locked | figure for goal gain_rise, goal gain_fall, goal gain_vdd_rise, goal gain_vdd_fall | 7.07 | 7.07 | 7.07 | mV/fC | tt | schematic + extracted core | met (stretch) |
-| `gain_largest` (figure of a goal) | Gain at 5 fC, largest over corners (judged by goal gain_rise) | locked | figure for goal gain_rise | 6.51 | 7.07 | 7.65 | mV/fC | 5 corners | schematic + extracted core | met (stretch) |
-| `gain_smallest` (figure of a goal) | Gain at 5 fC, smallest over corners (judged by goal gain_fall) | locked | figure for goal gain_fall | 6.51 | 7.07 | 7.65 | mV/fC | 5 corners | schematic + extracted core | met (stretch) |
-| `rf_largest` (figure of a goal) | Feedback resistance from the 90-10% fall time, largest over corners (judged by goal rf_spread) | locked | figure for goal rf_spread | 5.97 | 8.18 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
-| `rf_smallest` (figure of a goal) | Feedback resistance from the 90-10% fall time, smallest over corners (judged by goal rf_spread) | locked | figure for goal rf_spread | 5.97 | 8.18 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
-| `tpeak` | Peaking time at 1 pF | locked | 35 .. 70 | 45.5 | 55.5 | 66.7 | ns | 5 corners | schematic + extracted core | met |
-| `inl` | Integral nonlinearity over 0 to 20 fC, of full scale, at 0 and 50 nA leakage | locked | <= 1 | 0.387 | 0.595 (ileak=0); 0.537 (ileak=5e-08) | 0.884 | % | 5 corners x ileak = 0, 5e-08 | schematic + extracted core | met |
-| `undershoot` | Undershoot after 20 fC at 50 nA leakage, of peak | locked | <= 2 | 0 | 0.0598 | 0.368 | % | 5 corners | schematic + extracted core | met |
-| `undershoot_mismatch` | Undershoot after 20 fC at 50 nA leakage, of peak, every mismatch sample | locked | <= 2 | 0 | - | 0.178 | % | 20 mismatch samples at tt | schematic + extracted core | met |
+| `function_tt` | Output peak at 5 fC, 1 pF, whole channel, typical | locked | >= 30 | 37.3 | 37.3 | 37.3 | mV | tt | schematic + extracted core | met |
+| `function` | Output peak at 5 fC, 1 pF, whole channel, every corner | locked | >= 30 | 34.4 | 37.3 | 40.4 | mV | 5 corners | schematic + extracted core | met |
+| `enc` | ENC at 1 pF, no leakage, by .noise with the extracted core | locked | <= 200 | 134 | 153 | 171 | e- | 5 corners | schematic + extracted core | met |
+| `enc_stretch` (stretch) | ENC at 1 pF, no leakage (stretch) | locked | <= 150 | 134 | 153 | 171 | e- | 5 corners | schematic + extracted core | missed (stretch) |
+| `gain_tt` (figure of a goal) | Gain at 5 fC, typical (reference for gain_rise and gain_fall) | locked | figure for goal gain_rise, goal gain_fall, goal gain_vdd_rise, goal gain_vdd_fall | 7.46 | 7.46 | 7.46 | mV/fC | tt | schematic + extracted core | met (stretch) |
+| `gain_largest` (figure of a goal) | Gain at 5 fC, largest over corners (judged by goal gain_rise) | locked | figure for goal gain_rise | 6.87 | 7.46 | 8.07 | mV/fC | 5 corners | schematic + extracted core | met (stretch) |
+| `gain_smallest` (figure of a goal) | Gain at 5 fC, smallest over corners (judged by goal gain_fall) | locked | figure for goal gain_fall | 6.87 | 7.46 | 8.07 | mV/fC | 5 corners | schematic + extracted core | met (stretch) |
+| `rf_largest` (figure of a goal) | Feedback resistance from the 90-10% fall time, largest over corners (judged by goal rf_spread) | locked | figure for goal rf_spread | 5.96 | 8.17 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
+| `rf_smallest` (figure of a goal) | Feedback resistance from the 90-10% fall time, smallest over corners (judged by goal rf_spread) | locked | figure for goal rf_spread | 5.96 | 8.17 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
+| `tpeak` | Peaking time at 1 pF | locked | 35 .. 70 | 45.6 | 55.8 | 67 | ns | 5 corners | schematic + extracted core | met |
+| `inl` | Integral nonlinearity over 0 to 20 fC, of full scale, at 0 and 50 nA leakage (linearity bench: 21 charges, 0, 1, 2 .. 20 fC, one every 4 us in one run; the largest residual from their least-squares line) | locked | <= 1 | 0.213 | 0.423 (ileak=0); 0.363 (ileak=5e-08) | 0.628 | % | 5 corners x ileak = 0, 5e-08 | schematic + extracted core | met |
+| `undershoot` | Undershoot after 20 fC at 50 nA leakage, of peak | locked | <= 2 | 0.000141 | 0.474 | 0.832 | % | 5 corners | schematic + extracted core | met |
+| `undershoot_mismatch` | Undershoot after 20 fC at 50 nA leakage, of peak, every mismatch sample | locked | <= 2 | 0.25 | - | 0.612 | % | 20 mismatch samples at tt | schematic + extracted core | met |
 | `power` | Power of the whole channel, reference branch included | locked | <= 2.4 | 1.88 | 1.88 | 1.88 | mW | tt | schematic + extracted core | met |
-| `leakage_swing` (stretch) | Change of the 20 fC peak at 100 nA leakage against none (stretch) | locked | <= 2 | 4.49 | 6.31 | 8.65 | % | 5 corners | schematic + extracted core | missed (stretch) |
-| `pm_preamp` | Phase margin of the charge amplifier's loop, at 0.5 and 1 pF | locked | >= 60 | 94.1 | 95.2 (cdet=5e-13); 96.4 (cdet=1e-12) | 98 | deg | 5 corners x cdet = 5e-13, 1e-12 | schematic + extracted core | met |
-| `pm_shaper` | Phase margin of the shaper's loop | locked | >= 60 | 78 | 79.7 | 82.6 | deg | 5 corners | schematic + extracted core | met |
+| `leakage_swing` (stretch) | Change of the 20 fC peak at 100 nA leakage against none (stretch) | locked | <= 2 | 1.92 | 3.7 | 6.05 | % | 5 corners | schematic + extracted core | missed (stretch) |
+| `pm_preamp` | Phase margin of the charge amplifier's loop, at 0.5 and 1 pF | locked | >= 60 | 94.7 | 95.9 (cdet=5e-13); 96.9 (cdet=1e-12) | 98.5 | deg | 5 corners x cdet = 5e-13, 1e-12 | schematic + extracted core | met |
+| `pm_shaper` | Phase margin of the shaper's loop | locked | >= 60 | 78.6 | 80.3 | 83.3 | deg | 5 corners | schematic + extracted core | met |
 | `startup` | Settling of every stage from a supply ramp, reference current on | locked | <= 20 | 11.9 | 14.9 | 18.2 | us | 5 corners | schematic + extracted core | met |
-| `model` | Model against transistors on the 10 fC peak, same corner | locked | <= 5 | 0.0274 | 0.257 | 0.578 | % | 5 corners | model against transistors (schematic + extracted core) | met |
+| `model` | Model against transistors on the 10 fC peak, same corner | locked | <= 5 | 0.0733 | 0.0733 | 0.584 | % | 5 corners | model against transistors (schematic + extracted core) | met |
 | `function_pdh_tt` | Amplitude of a 5 fC event as read at pk (baseline read minus held read) against out's own, whole channel with its peak hold and control acting, typical | locked | <= 2 | not measured | not measured | not measured | % | - | - | not measured |
 | `function_pdh` | Amplitude of a 5 fC event as read at pk (baseline read minus held read) against out's own, every corner | locked | <= 2 | not measured | not measured | not measured | % | - | - | not measured |
 | `pdh_mismatch` | Amplitude of a 5 fC event as read at pk (baseline read minus held read) against out's own, every mismatch sample | locked | <= 2 | not measured | not measured | not measured | % | - | - | not measured |
@@ -85,29 +85,36 @@ Every row of the channel's configuration (`signoff/digqpre.toml`: the locked lim
 | `flow_violations` | Violations after detailed routing of the control logic in the kit's stock OpenROAD flow | locked | <= 0 | not measured | not measured | not measured |  | - | - | not measured |
 | `flow_setup` | Worst setup slack of the routed control logic at the slow corner with a 5% derate | locked | >= 0 | not measured | not measured | not measured | ns | - | - | not measured |
 | `flow_hold` | Worst hold slack of the routed control logic at the fast corner with a 5% derate | locked | >= 0 | not measured | not measured | not measured | ns | - | - | not measured |
-| `pm_replica` | Phase margin of fbbias's replica loop (M1's branch in unity feedback setting va), as the architecture asks of a block with a loop of its own | project | >= 60 | 77.8 | 80.4 | 82.6 | deg | 5 corners | schematic + extracted core | met |
+| `function_column_tt` | Worst amplitude error of the column's unflagged reads at col against each channel's own out amplitude (unread or misaddressed armed events count 100 %), whole column with its logic acting, typical | locked | <= 2 | not measured | not measured | not measured | % | - | - | not measured |
+| `function_column` | Worst amplitude error of the column's unflagged reads at col against each channel's own out amplitude (unread or misaddressed armed events count 100 %), every corner | locked | <= 2 | not measured | not measured | not measured | % | - | - | not measured |
+| `pm_column` | Phase margin of the peak hold's read follower driving the column line through its switch, with the line's load and the ADC's 1 pF | locked | >= 60 | not measured | not measured | not measured | deg | - | - | not measured |
+| `colseq_checks` | Checks made by the self-checking bench of the column's logic (eight ctrl and colseq) around the channel's model (Icarus) | locked | >= 200 | not measured | not measured | not measured |  | - | - | not measured |
+| `colseq_failures` | Failed checks of the column logic's bench | locked | <= 0 | not measured | not measured | not measured |  | - | - | not measured |
+| `colseq_reset` | Outputs of the column's logic unknown after reset (Icarus reset test) | locked | <= 0 | not measured | not measured | not measured |  | - | - | not measured |
+| `pm_replica` | Phase margin of fbbias's replica loop (M1's branch in unity feedback setting va), as the architecture asks of a block with a loop of its own | project | >= 60 | 77.9 | 80.4 | 82.6 | deg | 5 corners | schematic + extracted core | met |
 | `pm_vg` | Phase margin of fbbias's loop that sets vg, so that M2' carries I2' with its drains held at vd (va - vd ~4.5 UT) | project | >= 60 | 65.8 | 67.9 | 69.4 | deg | 5 corners | schematic + extracted core | met |
 | `pm_mr` | Phase margin of the I2' reference's local loop (XMr's drain held at 1.7 V_GS by a divider to its gate) | project | >= 60 | 89.4 | 91 | 92.9 | deg | 5 corners | schematic + extracted core | met |
-| `pre_room` | Room above pre at its highest, 20 fC at 50 nA: vdd - max(pre) >= 0.30 V (level table, DR2) | project | >= 300 | 384 | 560 | 736 | mV | 5 corners | schematic + extracted core | met |
-| `sha_room_rest` | Room above sha at rest: vdd - sha >= 0.30 V plus 50 mV margin (level table; plan review case 1) | project | >= 350 | 403 | 506 | 619 | mV | 5 corners | schematic + extracted core | met |
-| `sha_room_pulse` | Lowest sha with 20 fC at 50 nA, >= 0.25 V plus 50 mV (level table, DR6; plan review case 1) | project | >= 0.3 | 0.32 | 0.333 | 0.345 | V | 5 corners | schematic + extracted core | met |
-| `out_room_pulse` | Lowest out with 20 fC at 50 nA, >= 0.15 V (level table, DR6) | project | >= 0.15 | 0.179 | 0.28 | 0.368 | V | 5 corners | schematic + extracted core | met |
-| `shaper_q` | Q of the shaper from its AC response, fitted up to 5 MHz, at every corner; 0.707 by design (plan review case 3; the design review of release 0.1, RV3) | project | 0.67 .. 0.75 | 0.687 | 0.691 | 0.693 |  | 5 corners | schematic + extracted core | met |
-| `margin_min` | Least V_DS - V_DSsat of every signal and mirror device, at rest and through 20 fC at 0 and 50 nA (architecture, level table; RV3) | project | >= 20 | 21.4 | 53.8 | 86.2 | mV | 5 corners | schematic + extracted core | met |
+| `pre_room` | Room above pre at its highest, 20 fC at 50 nA: vdd - max(pre) >= 0.30 V (level table, DR2) | project | >= 300 | 385 | 561 | 737 | mV | 5 corners | schematic + extracted core | met |
+| `sha_room_rest` | Room above sha at rest: vdd - sha >= 0.30 V plus 50 mV margin (level table; plan review case 1) | project | >= 350 | 396 | 498 | 610 | mV | 5 corners | schematic + extracted core | met |
+| `sha_room_pulse` | Lowest sha with 20 fC at 50 nA, >= 0.25 V plus 50 mV (level table, DR6; plan review case 1) | project | >= 0.3 | 0.314 | 0.328 | 0.34 | V | 5 corners | schematic + extracted core | met |
+| `out_room_pulse` | Lowest out with 20 fC at 50 nA, >= 0.15 V (level table, DR6) | project | >= 0.15 | 0.183 | 0.283 | 0.371 | V | 5 corners | schematic + extracted core | met |
+| `shaper_q` | Q of the shaper from its AC response, fitted up to 5 MHz, at every corner; 0.707 by design (plan review case 3; the design review of release 0.1, RV3) | project | 0.67 .. 0.75 | 0.686 | 0.691 | 0.693 |  | 5 corners | schematic + extracted core | met |
+| `inl_ff_1v08_cold` | Integral nonlinearity over 0 to 20 fC (1 fC grid), of full scale, at 0 and 50 nA leakage, ff MOS with bcs passives at 1.08 V and -40 C | project | <= 1 | 0.537 | - | 0.754 | % | ff_cold x ileak = 0, 5e-08 x vdd = 1.08 | schematic + extracted core | met |
+| `margin_min` | Least V_DS - V_DSsat of every signal and mirror device, at rest and through 20 fC at 0 and 50 nA (architecture, level table; RV3) | project | >= 20 | 22.1 | 53.8 | 86.2 | mV | 5 corners | schematic + extracted core | met |
 | `m2p_saturation` | V_SD of the M2' diodes at rest over UT: R = n UT / I2' holds free of the threshold only from 4 UT (RV2) | project | >= 4 | 4.33 | 4.49 | 4.69 | UT | 5 corners | schematic + extracted core | met |
 | `vg_level` | The feedback gate vg at rest, room for the I2' sink (architecture, level table; DR1, RV2) | project | >= 0.1 | 0.108 | 0.139 | 0.181 | V | 5 corners | schematic + extracted core | met |
 | `overload_monotonic` | Largest fall of the output peak as the charge grows over 5 .. 200 fC: the peak never falls (RV1) | project | <= 0 | 0 | 0 | 0 | % | 5 corners | schematic + extracted core | met |
-| `overload_recovery` | A 5 fC pulse 5 us after 200 fC against one before the sweep (RV1) | project | <= 1 | 0.0161 | 0.0161 | 0.0455 | % | 5 corners | schematic + extracted core | met |
-| `supply_dc` | DC shift of out's rest level over a shift of vdd, from operating points at vdd -+ 20 mV (RV5) | project | <= 0.2 | 0.351 | 0.371 | 0.391 | V/V | 5 corners | schematic + extracted core | missed |
-| `supply_inband` | In-band disturbance of a 20 mV, 10 ns supply step, up or down, as input charge: the largest change of out within any 200 ns (four peaking times) from the step to 5 us after it (RV5) | project | <= 0.1 | 0.147 | 0.153 | 0.211 | fC | 5 corners | schematic + extracted core | missed |
-| `undershoot_mismatch_ss_hot` | Undershoot after 20 fC at 50 nA, of peak, every one of 20 mismatch samples at ss_hot, where the nominal tail is highest (RV4) | project | <= 2 | 0.0143 | - | 0.416 | % | 20 mismatch samples at ss_hot | schematic + extracted core | met |
-| `gain_vdd_largest` (figure of a goal) | Gain at 5 fC at tt, largest over vdd 1.08 .. 1.32 V (judged by goal gain_vdd_rise) | project | figure for goal gain_vdd_rise | 6.97 | 6.97 (vdd=1.08); 7.07 (vdd=1.2); 7.15 (vdd=1.32) | 7.15 | mV/fC | tt x vdd = 1.08, 1.2, 1.32 | schematic + extracted core | met (stretch) |
-| `gain_vdd_smallest` (figure of a goal) | Gain at 5 fC at tt, smallest over vdd 1.08 .. 1.32 V (judged by goal gain_vdd_fall) | project | figure for goal gain_vdd_fall | 6.97 | 6.97 (vdd=1.08); 7.07 (vdd=1.2); 7.15 (vdd=1.32) | 7.15 | mV/fC | tt x vdd = 1.08, 1.2, 1.32 | schematic + extracted core | met (stretch) |
-| `pz_k` | Pole-zero: k = C1 / cf_eff against kdc0 = I(M3) / I(M2) at DC, the size of k / kdc0 - 1 (model bench's block runs; RV8) | project | <= 2 | 6.5 | 8.27 | 11.2 | % | 5 corners | model against transistors (schematic + extracted core) | missed |
-| `pz_residual` | out 0.5 us after a 5 fC event, off its baseline, of the peak (RV8) | project | <= 0.2 | 0.61 | 0.769 | 0.888 | % | 5 corners | schematic + extracted core | missed |
+| `overload_recovery` | A 5 fC pulse 5 us after 200 fC against one before the sweep (RV1) | project | <= 1 | 0.0243 | 0.025 | 0.0436 | % | 5 corners | schematic + extracted core | met |
+| `supply_dc` | DC shift of out's rest level over a shift of vdd, from operating points at vdd -+ 20 mV (RV5) | project | <= 0.2 | 0.358 | 0.378 | 0.398 | V/V | 5 corners | schematic + extracted core | missed |
+| `supply_inband` | In-band disturbance of a 20 mV, 10 ns supply step, up or down, as input charge: the largest change of out within any 200 ns (four peaking times) from the step to 5 us after it (RV5) | project | <= 0.1 | 0.149 | 0.152 | 0.209 | fC | 5 corners | schematic + extracted core | missed |
+| `undershoot_mismatch_ss_hot` | Undershoot after 20 fC at 50 nA, of peak, every one of 20 mismatch samples at ss_hot, where the nominal tail is highest (RV4) | project | <= 2 | 0.546 | - | 1.01 | % | 20 mismatch samples at ss_hot | schematic + extracted core | met |
+| `gain_vdd_largest` (figure of a goal) | Gain at 5 fC at tt, largest over vdd 1.08 .. 1.32 V (judged by goal gain_vdd_rise) | project | figure for goal gain_vdd_rise | 7.36 | 7.36 (vdd=1.08); 7.46 (vdd=1.2); 7.55 (vdd=1.32) | 7.55 | mV/fC | tt x vdd = 1.08, 1.2, 1.32 | schematic + extracted core | met (stretch) |
+| `gain_vdd_smallest` (figure of a goal) | Gain at 5 fC at tt, smallest over vdd 1.08 .. 1.32 V (judged by goal gain_vdd_fall) | project | figure for goal gain_vdd_fall | 7.36 | 7.36 (vdd=1.08); 7.46 (vdd=1.2); 7.55 (vdd=1.32) | 7.55 | mV/fC | tt x vdd = 1.08, 1.2, 1.32 | schematic + extracted core | met (stretch) |
+| `pz_k` | Pole-zero: k = C1 / cf_eff against kdc0 = I(M3) / I(M2) at DC, the size of k / kdc0 - 1 (model bench's block runs; RV8) | project | <= 2 | 0.681 | 2.55 | 5.6 | % | 5 corners | model against transistors (schematic + extracted core) | missed |
+| `pz_residual` | out 0.5 us after a 5 fC event, off its baseline, of the peak (RV8) | project | <= 0.2 | 0.218 | 0.361 | 0.534 | % | 5 corners | schematic + extracted core | missed |
 | `va_in_mismatch` | Size of va - in at rest, every one of 20 mismatch samples at ss_hot and ff_cold (RV6, DR3) | project | <= 2 | 0.0389 | - | 3.33 | mV | 40 mismatch samples at 2 corners | schematic + extracted core | missed |
-| `rf_mismatch_largest` (figure of a goal) | Rf from the decay, largest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) | project | figure for goal rf_mismatch_spread | 5.25 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
-| `rf_mismatch_smallest` (figure of a goal) | Rf from the decay, smallest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) | project | figure for goal rf_mismatch_spread | 5.25 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
+| `rf_mismatch_largest` (figure of a goal) | Rf from the decay, largest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) | project | figure for goal rf_mismatch_spread | 5.24 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
+| `rf_mismatch_smallest` (figure of a goal) | Rf from the decay, smallest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) | project | figure for goal rf_mismatch_spread | 5.24 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
 | `gain_rise` (goal) | gain_largest / gain_tt | locked | <= 1.1 | 1.08 | - | 1.08 |  | over the corners | schematic + extracted core | met |
 | `gain_fall` (goal) | gain_smallest / gain_tt | locked | >= 0.9 | 0.921 | - | 0.921 |  | over the corners | schematic + extracted core | met |
 | `rf_spread` (goal) | rf_largest / rf_smallest | locked | <= 2 | 1.68 | - | 1.68 |  | over the corners | schematic + extracted core | met |
@@ -137,20 +144,20 @@ ENC at 1 pF, no leakage, by .noise at out (the noise bench: output noise from 10
 
 | corner | ENC | preamp | fbcore | shaper | of it the bridged-T R | buffer | bias | fbbias | polezero | bench (its source resistor) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 157 | 84.1 | 64.4 | 109 | 52.1 | 37.2 | 9.42 | 4.95 | 0.0211 | 1.24 |
-| ss_cold | 137 | 66.2 | 65.7 | 95.5 | 46.4 | 31.9 | 7.65 | 3.31 | 0.019 | 1.05 |
-| ss_hot | 172 | 93.8 | 71.2 | 118 | 59.3 | 42.3 | 10.4 | 5.04 | 0.0231 | 1.27 |
-| ff_cold | 139 | 72.5 | 57.9 | 98.2 | 44.1 | 31.5 | 8.17 | 4.73 | 0.0185 | 1.18 |
-| ff_hot | 175 | 104 | 62.3 | 120 | 57 | 42.2 | 11.4 | 7.21 | 0.0226 | 1.41 |
+| tt | 153 | 84.1 | 64.2 | 104 | 49.3 | 35.3 | 9.32 | 4.93 | 0.0204 | 1.23 |
+| ss_cold | 134 | 66.2 | 65.5 | 91.3 | 43.9 | 30.2 | 7.57 | 3.3 | 0.0185 | 1.04 |
+| ss_hot | 168 | 93.7 | 71 | 113 | 56.1 | 40.1 | 10.3 | 5.02 | 0.0224 | 1.26 |
+| ff_cold | 135 | 72.5 | 57.7 | 93.7 | 41.7 | 29.8 | 8.1 | 4.72 | 0.0179 | 1.17 |
+| ff_hot | 171 | 104 | 62.1 | 114 | 53.9 | 40 | 11.3 | 7.18 | 0.0219 | 1.4 |
 
 ENC against the detector capacitance at tt, no leakage (make enc_cdet: the noise bench's method at each capacitance; schematic + extracted core):
 
 | Cdet (pF) | ENC (e-) | gain (mV/fC) |
 |---|---|---|
-| 0.5 | 142 | 7.27 |
-| 1 | 157 | 7.07 |
-| 1.5 | 174 | 6.88 |
-| 2 | 193 | 6.69 |
+| 0.5 | 138 | 7.67 |
+| 1 | 153 | 7.46 |
+| 1.5 | 170 | 7.26 |
+| 2 | 189 | 7.05 |
 
 ## The model against the transistors
 
@@ -158,28 +165,28 @@ The model bench's figures at each corner: its parameters from block simulations 
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak_err_pct | 0.257 | 0.345 | 0.474 | 0.0274 | 0.578 |
-| peak_model_mv | 71.3 | 69.3 | 65.7 | 77.4 | 72.4 |
-| peak_tr_mv | 71.1 | 69.5 | 65.4 | 77.5 | 72 |
-| peak_err50_pct | 0.928 | 1.01 | 0.528 | 1.18 | 0.692 |
+| peak_err_pct | 0.0733 | 0.584 | 0.354 | 0.436 | 0.462 |
+| peak_model_mv | 75 | 72.8 | 69.2 | 81.1 | 76.3 |
+| peak_tr_mv | 75 | 73.2 | 69 | 81.5 | 75.9 |
+| peak_err50_pct | 1.86 | 1.87 | 1.31 | 2.3 | 1.67 |
 | cf_ff | 111 | 121 | 122 | 101 | 103 |
-| k | 14.6 | 14.8 | 14.7 | 14.5 | 14.2 |
+| k | 15.5 | 15.8 | 15.6 | 15.4 | 15.1 |
 | rf0_mohm | 9.95 | 8.25 | 11.7 | 7.75 | 11.5 |
-| rf50_mohm | 0.704 | 0.575 | 0.852 | 0.545 | 0.816 |
-| rf100_mohm | 0.407 | 0.343 | 0.49 | 0.32 | 0.459 |
-| kdc0 | 16 | 15.9 | 16 | 15.8 | 16 |
+| rf50_mohm | 0.702 | 0.574 | 0.849 | 0.543 | 0.814 |
+| rf100_mohm | 0.405 | 0.34 | 0.488 | 0.317 | 0.457 |
+| kdc0 | 15.9 | 15.9 | 16 | 15.8 | 16 |
 | kdc50 | 16 | 16 | 16 | 16 | 16 |
 | kdc100 | 16 | 16 | 16 | 16 | 16 |
-| tpre_ns | 4.09 | 3.45 | 4.82 | 3.39 | 4.69 |
-| rsh_kohm | 50.7 | 55 | 56 | 45.4 | 46.2 |
-| tau0_ns | 29.8 | 34.6 | 36.3 | 23.7 | 25.3 |
-| q | 0.7 | 0.698 | 0.702 | 0.696 | 0.702 |
-| tauz_ns | 17.8 | 21.2 | 21.4 | 14.1 | 14.7 |
-| tau1_ns | 42.3 | 47.6 | 48.4 | 36.8 | 37.2 |
-| sha0_v | 0.694 | 0.677 | 0.674 | 0.724 | 0.701 |
+| tpre_ns | 4.27 | 3.62 | 5.05 | 3.56 | 4.91 |
+| rsh_kohm | 50.7 | 55.1 | 56.1 | 45.4 | 46.2 |
+| tau0_ns | 29.9 | 34.7 | 36.5 | 23.9 | 25.4 |
+| q | 0.701 | 0.698 | 0.703 | 0.696 | 0.703 |
+| tauz_ns | 17.8 | 21.1 | 21.3 | 14.1 | 14.7 |
+| tau1_ns | 42.3 | 47.7 | 48.4 | 36.8 | 37.2 |
+| sha0_v | 0.702 | 0.684 | 0.681 | 0.733 | 0.71 |
 | gbuf | 0.883 | 0.886 | 0.871 | 0.895 | 0.883 |
-| out0_v | 0.468 | 0.366 | 0.455 | 0.486 | 0.558 |
-| enc_e | 157 | 137 | 172 | 139 | 175 |
+| out0_v | 0.476 | 0.372 | 0.461 | 0.494 | 0.565 |
+| enc_e | 153 | 134 | 168 | 135 | 171 |
 
 ## Main curves
 
@@ -187,35 +194,35 @@ Drawn by scripts/plots.py (make datasheet) from the runs named; each PNG records
 
 ![out after 5 fC into 1 pF at the five corners, less its baseline](pulse.png)
 
-*out after 5 fC into 1 pF at the five corners, less its baseline. pulse bench of signoff run 6156d686b1 (build/signoff/digqpre/); schematic + extracted core.*
+*out after 5 fC into 1 pF at the five corners, less its baseline. pulse bench of signoff run b60adb4838 (build/signoff/digqpre/); schematic + extracted core.*
 
 ![the tail after 20 fC at 50 nA at the five corners, % of the peak, with the undershoot row's limit](tail.png)
 
-*the tail after 20 fC at 50 nA at the five corners, % of the peak, with the undershoot row's limit. tail bench of signoff run 6156d686b1 (build/signoff/digqpre/); schematic + extracted core.*
+*the tail after 20 fC at 50 nA at the five corners, % of the peak, with the undershoot row's limit. tail bench of signoff run b60adb4838 (build/signoff/digqpre/); schematic + extracted core.*
 
 ![the output peak against charge at tt, 0 and 50 nA](linearity.png)
 
-*the output peak against charge at tt, 0 and 50 nA. linearity bench of signoff run 6156d686b1 (build/signoff/digqpre/); schematic + extracted core.*
+*the output peak against charge at tt, 0 and 50 nA. linearity bench of signoff run b60adb4838 (build/signoff/digqpre/); schematic + extracted core.*
 
 ![INL at tt, 0 and 50 nA: each point's residual from the least-squares line, % of full scale, with the inl row's limit](inl.png)
 
-*INL at tt, 0 and 50 nA: each point's residual from the least-squares line, % of full scale, with the inl row's limit. linearity bench of signoff run 6156d686b1 (build/signoff/digqpre/); schematic + extracted core.*
+*INL at tt, 0 and 50 nA: each point's residual from the least-squares line, % of full scale, with the inl row's limit. linearity bench of signoff run b60adb4838 (build/signoff/digqpre/); schematic + extracted core.*
 
 ![the output noise density at out at tt, 1 pF, total and by leaf (.noise)](noise.png)
 
-*the output noise density at out at tt, 1 pF, total and by leaf (.noise). noise bench of signoff run 6156d686b1 (build/signoff/digqpre/); schematic + extracted core.*
+*the output noise density at out at tt, 1 pF, total and by leaf (.noise). noise bench of signoff run b60adb4838 (build/signoff/digqpre/); schematic + extracted core.*
 
 ![Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench's block runs](rf_leakage.png)
 
-*Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench's block runs. model bench of signoff run 6156d686b1 (build/signoff/digqpre/); schematic + extracted core.*
+*Rf against leakage (0, 50 and 100 nA) at the five corners, from the model bench's block runs. model bench of signoff run b60adb4838 (build/signoff/digqpre/); schematic + extracted core.*
 
 ![ENC against the detector capacitance at tt, no leakage](enc_cdet.png)
 
-*ENC against the detector capacitance at tt, no leakage. enc_cdet bench, signoff sim f59d750f50 (build/signoff/digqpre.sim.enc_cdet/spec/enc_cdet/tt/, make enc_cdet); schematic + extracted core.*
+*ENC against the detector capacitance at tt, no leakage. enc_cdet bench, signoff sim 2f9d374278 (build/signoff/digqpre.sim.enc_cdet/spec/enc_cdet/tt/, make enc_cdet); schematic + extracted core.*
 
 ![the drawn core, fbcore](fbcore_layout.png)
 
-*fbcore's layout: generated by make layout-png (layout/png.py) from build/gds/fbcore.gds, drawn by layout/fbcore.py at commit f6f7aa3; the drawn layout, not an extraction. In signoff run 3d436ec748 (build/signoff/fbcore/): DRC no violation; LVS 21 devices and 7 ports match.*
+*fbcore's layout: generated by make layout-png (layout/png.py) from build/gds/fbcore.gds, drawn by layout/fbcore.py at commit f6f7aa3; the drawn layout, not an extraction. In signoff run 26bf82632a (build/signoff/fbcore/): DRC no violation; LVS 21 devices and 7 ports match.*
 
 ## How to use the model
 
@@ -331,18 +338,18 @@ Every row of signoff/pending, as written there: items that signoff fails now (NA
 
 | item | reason |
 |---|---|
-| `digqpre:spec:supply_dc` | out follows vdd at 0.35..0.39 V/V against 0.2 (RV5): the shaper's lift divider, kept because sha's window at 1.08 V is ~32 mV wide while sha swings ~2x the final peak; attempts 2 to 7 (a vdd-free level, gain after sha, tau1 before the amplifier: ENC 181 e- at tt and undershoot 6.9 %) |
-| `digqpre:spec:supply_inband` | a 20 mV supply step reads 0.147..0.211 fC in band against 0.1 (RV5), most of it the front end's through its bias and fold; attempts 8 to 10 on the circuits of release 0.4, the capacitance-multiplier supply of the preamp's bias not built |
-| `digqpre:spec:pz_k` | k = C1 / cf_eff is 6.5..11.2 % under kdc0 against 2 % (RV8): the preamp's open-loop gain (~50 dB) is set by its single sink under pre, which has no room for a second device when fast and hot; four attempts (the branch's current halved reaches 4.7 % but costs margin_min or tpeak) |
-| `digqpre:spec:pz_residual` | out 0.5 us after 5 fC sits 0.61..0.89 % of the peak off its baseline against 0.2 % (RV8), the same cause as pz_k; four attempts |
+| `digqpre:spec:supply_dc` | out follows vdd at 0.36..0.40 V/V against 0.2 (RV5): the shaper's lift divider, kept because sha's window at 1.08 V is ~32 mV wide while sha swings ~2x the final peak; attempts 2 to 7 (a vdd-free level, gain after sha, tau1 before the amplifier: ENC 181 e- at tt and undershoot 6.9 %) |
+| `digqpre:spec:supply_inband` | a 20 mV supply step reads 0.149..0.209 fC in band against 0.1 (RV5), most of it the front end's through its bias and fold; attempts 8 to 10 on the circuits of release 0.4, the capacitance-multiplier supply of the preamp's bias not built |
+| `digqpre:spec:pz_k` | k = C1 / cf_eff is 0.7..5.6 % under kdc0 against 2 % (RV8; 5.6 % at ff_hot): C1 at 17 units of Cf's MIM answers cf_eff's mean excess over Cf, not its spread over corners, which follows the preamp's open-loop gain (~50 dB, set by its single sink under pre, with no room for a second device when fast and hot); five attempts (the branch's current halved reaches 4.7 % but costs margin_min or tpeak; an 18th unit would add ~6 % to sha's 20 fC swing, over the 14 mV of room that sha keeps at ss_cold) |
+| `digqpre:spec:pz_residual` | out 0.5 us after 5 fC sits 0.22..0.53 % of the peak off its baseline against 0.2 % (RV8), the same cause as pz_k; five attempts |
 | `digqpre:spec:va_in_mismatch` | \|va - in\| reaches 3.33 mV in the 20 samples at ss_hot and ff_cold against 2 mV (RV6): the threshold mismatch of the replica's 16 fingers against M1; every sample within 2 mV needs ~48 fingers (0.5 mA more); three attempts |
 | `digqpre:goals:rf_mismatch_spread` | Rf over the 20 samples at ss_hot and ff_cold spans 5.25..10.93 MOhm, 2.08 against 2.0 (RV6): va - in above, with M2's own unit mismatch against M2'; three attempts |
-| `digqpre:goals:gain_vdd_rise` | the gain at tt is 1.0119 x its 1.2 V value at 1.32 V against 1.01: the lift follows vdd (sha's level moves tau1's NMOS-gate capacitance and the follower's gain) and the preamp's step follows it too; two attempts |
-| `digqpre:goals:gain_vdd_fall` | the gain at tt is 0.9857 x its 1.2 V value at 1.08 V against 0.99, the same cause; two attempts |
-| `crossings-sha-room` | make crossings: the lowest sha with 20 fC at 50 nA is 0.233 / 0.261 / 0.278 / 0.294 V at ff MOS 1.08 V -40 / 85 C, ss MOS with bcs passives -40 C, ff MOS with wcs passives 1.08 V 85 C, against the row's 0.30 V: the lift follows vdd (supply_dc's cause) |
+| `digqpre:goals:gain_vdd_rise` | the gain at tt is 1.0120 x its 1.2 V value at 1.32 V against 1.01: the lift follows vdd (sha's level moves tau1's NMOS-gate capacitance and the follower's gain) and the preamp's step follows it too; two attempts |
+| `digqpre:goals:gain_vdd_fall` | the gain at tt is 0.9855 x its 1.2 V value at 1.08 V against 0.99, the same cause; two attempts |
+| `crossings-sha-room` | make crossings: the lowest sha with 20 fC at 50 nA is 0.228 / 0.255 / 0.272 / 0.289 V at ff MOS 1.08 V -40 / 85 C, ss MOS with bcs passives -40 C, ff MOS with wcs passives 1.08 V 85 C, against the row's 0.30 V: the lift follows vdd (supply_dc's cause) |
 | `crossings-margin` | make crossings: the preamp's M4 is 8.5 mV over V_DSsat in the 20 fC edge at ss MOS with bcs passives 85 C and 17.2 mV at ff MOS 1.08 V 85 C, against 20 mV: the fold's drop follows the rppd corner; the fold's law is the shaper's input contract too |
-| `crossings-supply` | make crossings: supply_dc 0.34..0.40 V/V and supply_inband 0.13..0.32 fC at every crossing, as at the five corners |
-| `crossings-pz` | make crossings: pz_residual 0.58..1.00 % at every crossing, as at the five corners |
+| `crossings-supply` | make crossings: supply_dc 0.35..0.40 V/V and supply_inband 0.14..0.31 fC at every crossing, as at the five corners |
+| `crossings-pz` | make crossings: pz_residual 0.26..0.64 % at eleven crossings (0.11 % at ss MOS 1.32 V -40 C and 0.12 % at ff MOS with wcs passives 1.32 V -40 C), as at the five corners |
 | `digqpre:spec:function_pdh_tt` | not built: the peak hold (pdh, disc, ctrl) and its bench pdh do not exist yet |
 | `digqpre:spec:function_pdh` | not built: the peak hold and its bench pdh do not exist yet |
 | `digqpre:spec:pdh_mismatch` | not built: the peak hold and its bench pdh do not exist yet |
@@ -355,6 +362,12 @@ Every row of signoff/pending, as written there: items that signoff fails now (NA
 | `digqpre:spec:flow_hold` | not built: the control logic and its OpenROAD flow script do not exist yet |
 | `peak-detect-and-hold` | the stage after out (pdh, disc, ctrl; the architecture, Peak detect and hold) is not built |
 | `multi-channel-column` | the column of channels with its sequencer (the architecture, Column) is not built |
+| `digqpre:spec:function_column_tt` | not built: the column (colref, colsrc, colsw, colseq) and its bench column do not exist yet |
+| `digqpre:spec:function_column` | not built: the column and its bench column do not exist yet |
+| `digqpre:spec:pm_column` | not built: the column switch and line and their bench loop_column do not exist yet |
+| `digqpre:spec:colseq_checks` | not built: the sequencer (rtl/colseq.sv, rtl/column.sv) and its Icarus bench colseq do not exist yet |
+| `digqpre:spec:colseq_failures` | not built: the sequencer and its Icarus bench colseq do not exist yet |
+| `digqpre:spec:colseq_reset` | not built: the sequencer and its reset test do not exist yet |
 
 ### Rows not met or not measured
 
@@ -370,18 +383,24 @@ Every row of signoff/pending, as written there: items that signoff fails now (NA
 | `flow_violations` | Violations after detailed routing of the control logic in the kit's stock OpenROAD flow | <= 0 | not measured | - |
 | `flow_setup` | Worst setup slack of the routed control logic at the slow corner with a 5% derate | >= 0 | not measured | - |
 | `flow_hold` | Worst hold slack of the routed control logic at the fast corner with a 5% derate | >= 0 | not measured | - |
-| `supply_dc` | DC shift of out's rest level over a shift of vdd, from operating points at vdd -+ 20 mV (RV5) | <= 0.2 | 0.391 V/V at ff_cold | schematic + extracted core |
-| `supply_inband` | In-band disturbance of a 20 mV, 10 ns supply step, up or down, as input charge: the largest change of out within any 200 ns (four peaking times) from the step to 5 us after it (RV5) | <= 0.1 | 0.211 fC at ff_hot | schematic + extracted core |
-| `pz_k` | Pole-zero: k = C1 / cf_eff against kdc0 = I(M3) / I(M2) at DC, the size of k / kdc0 - 1 (model bench's block runs; RV8) | <= 2 | 11.2 % at ff_hot | model against transistors (schematic + extracted core) |
-| `pz_residual` | out 0.5 us after a 5 fC event, off its baseline, of the peak (RV8) | <= 0.2 | 0.888 % at ff_hot | schematic + extracted core |
+| `function_column_tt` | Worst amplitude error of the column's unflagged reads at col against each channel's own out amplitude (unread or misaddressed armed events count 100 %), whole column with its logic acting, typical | <= 2 | not measured | - |
+| `function_column` | Worst amplitude error of the column's unflagged reads at col against each channel's own out amplitude (unread or misaddressed armed events count 100 %), every corner | <= 2 | not measured | - |
+| `pm_column` | Phase margin of the peak hold's read follower driving the column line through its switch, with the line's load and the ADC's 1 pF | >= 60 | not measured | - |
+| `colseq_checks` | Checks made by the self-checking bench of the column's logic (eight ctrl and colseq) around the channel's model (Icarus) | >= 200 | not measured | - |
+| `colseq_failures` | Failed checks of the column logic's bench | <= 0 | not measured | - |
+| `colseq_reset` | Outputs of the column's logic unknown after reset (Icarus reset test) | <= 0 | not measured | - |
+| `supply_dc` | DC shift of out's rest level over a shift of vdd, from operating points at vdd -+ 20 mV (RV5) | <= 0.2 | 0.398 V/V at ff_cold | schematic + extracted core |
+| `supply_inband` | In-band disturbance of a 20 mV, 10 ns supply step, up or down, as input charge: the largest change of out within any 200 ns (four peaking times) from the step to 5 us after it (RV5) | <= 0.1 | 0.209 fC at ff_hot | schematic + extracted core |
+| `pz_k` | Pole-zero: k = C1 / cf_eff against kdc0 = I(M3) / I(M2) at DC, the size of k / kdc0 - 1 (model bench's block runs; RV8) | <= 2 | 5.6 % at ff_hot | model against transistors (schematic + extracted core) |
+| `pz_residual` | out 0.5 us after a 5 fC event, off its baseline, of the peak (RV8) | <= 0.2 | 0.534 % at ff_hot | schematic + extracted core |
 | `va_in_mismatch` | Size of va - in at rest, every one of 20 mismatch samples at ss_hot and ff_cold (RV6, DR3) | <= 2 | 3.33 mV at ss_hot sample 9 | schematic + extracted core |
 
 ### Stretch rows missed
 
 | row | what | limit | worst figure | from |
 |---|---|---|---|---|
-| `enc_stretch` | ENC at 1 pF, no leakage (stretch) | <= 150 | 175 e- at ff_hot | schematic + extracted core |
-| `leakage_swing` | Change of the 20 fC peak at 100 nA leakage against none (stretch) | <= 2 | 8.65 % at ff_hot | schematic + extracted core |
+| `enc_stretch` | ENC at 1 pF, no leakage (stretch) | <= 150 | 171 e- at ff_hot | schematic + extracted core |
+| `leakage_swing` | Change of the 20 fC peak at 100 nA leakage against none (stretch) | <= 2 | 6.05 % at ff_hot | schematic + extracted core |
 
 ### What this datasheet lacks
 
@@ -395,3 +414,9 @@ Every row of signoff/pending, as written there: items that signoff fails now (NA
 - row `flow_violations` (Violations after detailed routing of the control logic in the kit's stock OpenROAD flow): not measured in build/signoff/digqpre/
 - row `flow_setup` (Worst setup slack of the routed control logic at the slow corner with a 5% derate): not measured in build/signoff/digqpre/
 - row `flow_hold` (Worst hold slack of the routed control logic at the fast corner with a 5% derate): not measured in build/signoff/digqpre/
+- row `function_column_tt` (Worst amplitude error of the column's unflagged reads at col against each channel's own out amplitude (unread or misaddressed armed events count 100 %), whole column with its logic acting, typical): not measured in build/signoff/digqpre/
+- row `function_column` (Worst amplitude error of the column's unflagged reads at col against each channel's own out amplitude (unread or misaddressed armed events count 100 %), every corner): not measured in build/signoff/digqpre/
+- row `pm_column` (Phase margin of the peak hold's read follower driving the column line through its switch, with the line's load and the ADC's 1 pF): not measured in build/signoff/digqpre/
+- row `colseq_checks` (Checks made by the self-checking bench of the column's logic (eight ctrl and colseq) around the channel's model (Icarus)): not measured in build/signoff/digqpre/
+- row `colseq_failures` (Failed checks of the column logic's bench): not measured in build/signoff/digqpre/
+- row `colseq_reset` (Outputs of the column's logic unknown after reset (Icarus reset test)): not measured in build/signoff/digqpre/

@@ -482,3 +482,48 @@ benches/crossings.toml.
     with the capacitor all to vdd. Cause: the shaper's fast charge, of the
     other sign, cancels part of the front end's (the replica now on the
     preamp's gates, failure 91). Fix: back to all to vdd (XCfc, 2 pF).
+
+## After release 0.4
+
+### INL with fast MOS at 1.08 V and -40 C
+
+94. **INL 1.090 % against 1 % with ff MOS, bcs passives, 1.08 V, -40 C, no
+    leakage** (linearity bench on a 1 fC grid, 0 .. 20 fC; `signoff sim
+    signoff/digqpre.toml linearity --corner ff_cold --at vdd=1.08`; schematic
+    leaves with the extracted core; 0.797 % at 50 nA). The transfer is
+    expansive: out per fC 7.43 mV at 1 fC, 7.83 mV at 20 fC. The earlier
+    linearity deck (0, 2.5 .. 20 fC, nine points) read it lower, and no
+    run covered fast MOS at 1.08 V. Cause, from the stages in the same run:
+    pre per fC falls 5.4 % from 1 to 20 fC, sha per fC rises 0.9 %, sho per
+    fC 5.7 %. sha's pulse widens with the charge (half-height width 39.4 to
+    41.7 ns), so tau1, which halves the peak, passes more of it. Two
+    scratch runs split the cause:
+    - XCg, tau1's NMOS-gate half, as a MIM of the same value: 0.959 %. Not
+      kept: it gives gain_rise 1.119 and gain_fall 0.896 (pulse at tt,
+      ff_cold, ss_hot), because tau1 then follows the MIM corner like C2.
+    - tau1 as an ideal resistor and capacitor: 0.960 %. sho over sha still
+      rises 4.1 %, so tau1's capacitance carries only about an eighth of
+      the bow.
+    The rest comes from the pole-zero. C1 was 16 units of Cf's MIM, but
+    pre's step is the charge over cf_eff, which holds M2's junctions and
+    the preamp's finite-gain share. The fast path therefore carried 6.5 ..
+    11 % less than k times the charge, and M3 returned the rest. On a large
+    charge pre rises well above in, M2 and M3 conduct exponentially, and
+    that rest arrives within the pulse (pre per fC at 50 ns: 9.30 mV at
+    1 fC, 5.46 mV at 20 fC). Fix: C1 at 17 units. In a scratch run of the
+    case, 18 units read 0.457 %. With 17 units and the lift of item 95
+    (signoff run of the channel), the case reads 0.754 % (0.537 % at
+    50 nA), and INL is at most 0.628 % at the five corners. The gain rises
+    5.6 % at tt (7.46 mV/fC) and the pole-zero rows fall (k / kdc0 0.68 ..
+    5.60 % off, pz_residual 0.22 .. 0.53 %). The ENC falls 3 %, and
+    undershoot rises to 0.83 % (ss_hot) and 1.01 % in the ss_hot samples.
+    The case stays a row, inl_ff_1v08_cold.
+95. **With C1 at 17 units, sha's lowest level at 20 fC and 50 nA fell to
+    0.306 V at ss_cold, and to 0.2995 V against 0.30 V with typical MOS and
+    bcs passives** (tail bench in the channel's run and in make crossings).
+    The corrected pole-zero puts 5.6 % more signal on sha. Fix: the lift's
+    divider from b = 0.4755 to 0.4835 (XRda 498.2 um, XRdb 466.4 um), which
+    raises sha ~11 mV at rest. sha's lowest is now 0.314 V at ss_cold and
+    0.308 V at tt_bcs. XM3 keeps 30 mV under the fold at ss_hot (margins),
+    and supply_dc rises from 0.391 to 0.398 V/V at ff_cold, since b's share
+    of vdd is larger.

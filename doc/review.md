@@ -2,7 +2,8 @@
 
 The project's table of the design reviews: DR1 to DR10 of "digqpre: design
 review of the plan", RV1 to RV5 of its "Review of release 0.1" and RV6 to
-RV9 of its "Review of release 0.3". Each finding has the run that the
+RV9 of its "Review of release 0.3", and the faults found in the channel as
+signed off (INL1). Each finding has the run that the
 review names, the figure it gives and its status. The figures of RV6 to
 RV9 are from release 0.4 (their section says which run); those of RV1 to
 RV5 and DR1 to DR10 are from release 0.2: the leaves' schematics with
@@ -27,8 +28,8 @@ says so. The tables further down keep the figures of the runs they name.
 | id | finding | run | figure (schematic, extracted core) | status |
 |---|---|---|---|---|
 | RV6 | Rf varies from channel to channel more than over corners (va - in -4.8..+6.0 mV in mismatch) | decay with 20 fixed-seed samples at ss_hot and at ff_cold: rows va_in_mismatch (every sample's \|va - in\| at rest) and the goal rf_mismatch_spread (largest Rf over the smallest across both corners' samples) | \|va - in\| at most 3.33 mV at ss_hot and 2.68 mV at ff_cold (the same benches on release 0.3's circuits: -7.7..+12.2 mV); Rf 9.11..10.93 MOhm at ss_hot, 5.25..6.72 MOhm at ff_cold: 2.08 (3.29 on release 0.3's circuits, scratch bench of the same deck); nominal va - in -0.20 / -0.18 / -0.36 / -0.04 / -0.23 mV | open (pending, three attempts): the replica is 16 of M1's fingers on the preamp's own mirror chain, so only its fingers' thresholds mismatch M1; 2 mV in every sample needs ~48 fingers (0.5 mA more) |
-| RV7 | the crossings eat the gain and level margins | make crossings: pulse, shaper_q, tail, margins, supply, decay at tt and twelve crossings (ss MOS at 1.32 V; ff MOS at 1.08 V; ss MOS with bcs and ff MOS with wcs passives; tt with wcs and bcs) | gain over tt's 0.912..1.0997 (1.101 on release 0.3's circuits at ss MOS, bcs, -40 C, 1.32 V); the I2' sink >= 25.8 mV at every crossing (11.7 before); the shaper's XM2 29 mV (15.5 before); lowest sha 0.233 / 0.261 V at ff MOS 1.08 V cold / hot, 0.278 V at ss MOS bcs cold, 0.294 V at ff MOS wcs 1.08 V hot (row 0.30 V); the preamp's M4 8.5 mV at ss MOS bcs 85 C and 17.2 mV at ff MOS 1.08 V 85 C (20 mV) | open on the cases listed in signoff/pending (crossings-sha-room, crossings-margin, and the supply and pole-zero rows, which miss at every crossing as at the corners); the rest met. The passive crossings cannot be rows: a row's `at` sets vdd and temp, not the MOS or passive corner |
-| RV8 | the pole-zero leaves ~10 % of the charge on a ~1 us tail | model bench (row pz_k: \|k / kdc0 - 1\|); pulse bench (row pz_residual: out 0.5 us after 5 fC, of the peak) | k / kdc0 off by 8.27 / 6.50 / 8.60 / 8.11 / 11.17 %; pz_residual 0.77 / 0.69 / 0.88 / 0.61 / 0.89 % | open (pending, four attempts): the preamp's open-loop gain (~50 dB) is set by its one sink under pre (r_o (1 + gm Rsn) ~41 kOhm); halving the branch's current reaches 4.7 % but costs margin_min at ss_hot, 30 uA reaches 3.0 % but puts tpeak at 70.6 ns at ss_hot |
+| RV7 | the crossings eat the gain and level margins | make crossings: pulse, shaper_q, tail, margins, supply, decay at tt and twelve crossings (ss MOS at 1.32 V; ff MOS at 1.08 V; ss MOS with bcs and ff MOS with wcs passives; tt with wcs and bcs) | gain over tt's 0.912..1.099 (1.101 on release 0.3's circuits at ss MOS, bcs, -40 C, 1.32 V); the I2' sink >= 25.8 mV at every crossing (11.7 before); the shaper's XM2 29 mV (15.5 before); lowest sha (make crossings at commit 6b13a00, C1 at 17 units) 0.228 / 0.255 V at ff MOS 1.08 V cold / hot, 0.272 V at ss MOS bcs cold, 0.289 V at ff MOS wcs 1.08 V hot (row 0.30 V); the preamp's M4 8.5 mV at ss MOS bcs 85 C and 17.2 mV at ff MOS 1.08 V 85 C (20 mV) | open on the cases listed in signoff/pending (crossings-sha-room, crossings-margin, and the supply and pole-zero rows, which miss at every crossing as at the corners); the rest met. The passive crossings cannot be rows: a row's `at` sets vdd and temp, not the MOS or passive corner |
+| RV8 | the pole-zero leaves ~10 % of the charge on a ~1 us tail | model bench (row pz_k: \|k / kdc0 - 1\|); pulse bench (row pz_residual: out 0.5 us after 5 fC, of the peak) | with C1 at 17 units (signoff run of the channel, 2026-12-24 17:06 UTC): k / kdc0 off by 2.55 / 0.68 / 2.90 / 2.37 / 5.60 %; pz_residual 0.36 / 0.22 / 0.45 / 0.27 / 0.53 % | open (pending, five attempts): C1 at 17 units answers cf_eff's mean excess over Cf; its spread over corners follows the preamp's open-loop gain (~50 dB), set by its one sink under pre (r_o (1 + gm Rsn) ~41 kOhm); halving the branch's current reaches 4.7 % but costs margin_min at ss_hot, 30 uA reaches 3.0 % but puts tpeak at 70.6 ns at ss_hot |
 | RV9 | project files name who did the work; sources begin with stale figures and history | the before-stop check of project words (git grep over the tree); a read of every leaf, bench and document | no file names who did the work or why it was asked; every leaf (spice/*.spice) begins with its title line, ports on the .subckt line, short reasons beside the devices, no run figures; history moved to Design failures (items 77 to 93 for this release) | closed |
 
 Other findings of the same run: margin_min 53.8 / 50.2 / 21.4 / 86.2 /
@@ -45,6 +46,12 @@ The preamp's and fbbias's ports grew beyond the architecture's table:
 preamp `in pre ib pbf nbf vcp vdd vss` (its filtered gates shared with the
 replica), fbbias `va vg vd ib pbf nbf vcp vdd vss`, fbcore `in pre shin vg
 va vd vss`.
+
+## Faults found in the channel as signed off
+
+| id | finding | run | figure (schematic, extracted core) | status |
+|---|---|---|---|---|
+| INL1 | low: INL 1.09 % with fast MOS, bcs passives, 1.08 V, -40 C | linearity, 1 fC grid (row inl_ff_1v08_cold) | 0.754 % (0.537 % at 50 nA) | closed: C1 at 17 units (Design failures, items 94, 95) |
 
 ## Review of release 0.1 (RV1 to RV5)
 
@@ -103,5 +110,5 @@ tt / ss_cold / ss_hot / ff_cold / ff_hot. Neither is a row; both are open.
 
 | finding | run | figure | status |
 |---|---|---|---|
-| The pole-zero's fast and slow paths differ: C1 reaches the shaper as k = C1 / cf_eff, while M3 carries kdc = 16 times M2's current. cf_eff (charge over pre's step, 1 pF) is Cf's 99.7 fF plus the loss of the preamp's finite open-loop gain (~46 dB between 0.1 and 1 MHz against ~1.7 pF at in) | model bench: cf_ff, k, kdc0 | cf 110.8 / 120.2 / 121.5 / 100.6 / 102.5 fF; k 14.72 / 14.91 / 14.74 / 14.63 / 14.29; kdc0 15.98 / 15.92 / 16.05 / 15.87 / 16.02 | open: ~9..12 % of the charge reaches the shaper on the feedback's time constant (~1 us at tt), not in the pulse; after 5 fC, out stays ~1 % of the peak off its baseline five peaking times later (model record, train at tt: residual 0.95 %, baseline 0.18 mV below quiet at 1 MHz). The undershoot rows see no undershoot since the tail has the pulse's sign |
+| The pole-zero's fast and slow paths differ: C1 reaches the shaper as k = C1 / cf_eff, while M3 carries kdc = 16 times M2's current. cf_eff (charge over pre's step, 1 pF) is Cf's 99.7 fF plus the loss of the preamp's finite open-loop gain (~46 dB between 0.1 and 1 MHz against ~1.7 pF at in) | model bench: cf_ff, k, kdc0 | cf 110.8 / 120.2 / 121.5 / 100.6 / 102.5 fF; k 14.72 / 14.91 / 14.74 / 14.63 / 14.29; kdc0 15.98 / 15.92 / 16.05 / 15.87 / 16.02 | open, now RV8 (C1 at 17 units since INL1): ~9..12 % of the charge reaches the shaper on the feedback's time constant (~1 us at tt), not in the pulse; after 5 fC, out stays ~1 % of the peak off its baseline five peaking times later (model record, train at tt: residual 0.95 %, baseline 0.18 mV below quiet at 1 MHz). The undershoot rows see no undershoot since the tail has the pulse's sign |
 | The model at 50 nA reads the 10 fC peak 0.8..1.6 % low: the preamp's charge gain rises with leakage (in-band cf 110.7 fF at 0 nA, 105.9 fF at 50 nA at tt, AC), while the model has one cf and one k | model bench: peak_err50_pct | 1.26 / 1.21 / 0.78 / 1.63 / 1.29 % | open, printed only; the row (0 nA) reads 0.15 / 0.44 / 0.41 / 0.31 / 0.30 % |
