@@ -36,9 +36,13 @@ PENDING = os.path.join("signoff", "pending")
 MODEL_README = os.path.join("model", "README.md")
 LAYOUT_PNG = "fbcore_layout.png"
 # how a row's figure is read, where its words leave it open
+RF_READING = ("Rf = t(90-10 %) / (2.2 Cf), with Cf the injected charge over pre's step in the same "
+              "run (M2's junctions included), so the MIM corner divides out")
 INL_READING = (" (linearity bench: 21 charges, 0, 1, 2 .. 20 fC, one every 4 us in one run; the largest "
                "residual from their least-squares line)")
-READING = {"inl": INL_READING}
+READING = {"rf_largest": f" ({RF_READING})", "rf_smallest": f" ({RF_READING})",
+           "rf_mismatch_largest": f" ({RF_READING})", "rf_mismatch_smallest": f" ({RF_READING})",
+           "inl": INL_READING}
 # the model bench's figures, as the model's interface names them
 MODEL_FIGS = ["peak_err_pct", "peak_model_mv", "peak_tr_mv", "peak_err50_pct", "cf_ff", "k",
               "rf0_mohm", "rf50_mohm", "rf100_mohm", "kdc0", "kdc50", "kdc100", "tpre_ns", "rsh_kohm",
@@ -374,6 +378,7 @@ class Sheet:
         tp = self.row_values("tpeak")
         gain = self.row_tt("gain_tt")
         spread = float(self.ch_rep["figures"]["rf_spread"])
+        cf = self.per_corner("decay", "cf_eff_ff")
         lab = self.label(rf.CHANNEL, "pulse")
         return [
             "## What it is",
@@ -391,7 +396,7 @@ class Sheet:
             "bridged-T feedback and a lowpass, and an NMOS source follower drives the ADC's sampling "
             f"capacitor. In the signoff run ({lab}; M2, M3 and M2' counted in the extracted core: "
             f"{m2}, {k} and {n} units), Rf reads {span(rf_v)} MOhm over the five corners (largest over "
-            f"smallest {fmt(spread)}), "
+            f"smallest {fmt(spread)}; {RF_READING}: Cf reads {span(cf.values())} fF in the decay bench), "
             f"the shaper's Q {span(q.values())}, the gain {fmt(gain)} mV/fC at tt "
             f"and the peaking time {span(tp)} ns.",
             "",

@@ -86,7 +86,7 @@ row with its least, typical and greatest figure.
 |---|---|---|---|
 | ENC at 1 pF, 50 ns peaking, no leakage | <= 200 e- (stretch 150) | 152.5 e- at tt, 171.0 e- at ff_hot | met (stretch missed at tt, ss_hot, ff_hot) |
 | gain at 5 fC within 10 % of typical | 0.90 .. 1.10 | 7.46 mV/fC at tt; 0.921 .. 1.082 | met |
-| feedback resistance, largest over smallest (extracted core) | <= 2.0 | 5.96 .. 10.03 MOhm, 1.68 | met |
+| feedback resistance Rf = t(90-10 %) / (2.2 Cf), Cf the injected charge over pre's step in the same run (M2's junctions included, so the MIM corner divides out), largest over smallest (extracted core) | <= 2.0 | 5.96 .. 10.03 MOhm, 1.68 | met |
 | peaking time at 1 pF | 35 .. 70 ns | 45.6 .. 67.0 ns (55.8 at tt) | met |
 | INL over 0 .. 20 fC at 0 and 50 nA (21 charges, 1 fC apart) | <= 1 % | 0.63 % (ff_cold, 0 nA); 0.75 % with fast MOS, bcs passives at 1.08 V, -40 C | met |
 | undershoot after 20 fC at 50 nA, corners and 20 mismatch samples | <= 2 % | 0.83 % (ss_hot); samples <= 0.61 % at tt, <= 1.01 % at ss_hot | met |

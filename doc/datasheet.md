@@ -13,7 +13,7 @@ ENC against the detector capacitance: `build/signoff/digqpre.sim.enc_cdet/spec/e
 
 ## What it is
 
-digqpre is a charge-sensitive preamplifier and semi-Gaussian shaper channel in IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). Its feedback resistor is a PMOS, M2, in weak inversion, whose gate is set by self-adaptive bias: a replica of the input NMOS's branch (fbbias) holds va at the input's level, and a sink draws I2' from va through n = 100 diode-connected copies of M2 (M2') to the common gate vg, so that Rf = n UT / I2', free of thresholds and mobility. A scaled copy of M2 (M3, k = 16 units sharing its gate and source) and C1, 17 units of the feedback capacitor's MIM (about k times the preamp's effective Cf, which holds M2's junctions and the finite gain's share), send k times the input charge into the shaper's virtual ground: the feedback pole is cancelled with its nonlinearity, whatever the leakage. The shaper is a folded cascode with bridged-T feedback and a lowpass, and an NMOS source follower drives the ADC's sampling capacitor. In the signoff run (schematic + extracted core; M2, M3 and M2' counted in the extracted core: 1, 16 and 100 units), Rf reads 5.96 .. 10 MOhm over the five corners (largest over smallest 1.68), the shaper's Q 0.686 .. 0.693, the gain 7.46 mV/fC at tt and the peaking time 45.6 .. 67 ns.
+digqpre is a charge-sensitive preamplifier and semi-Gaussian shaper channel in IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). Its feedback resistor is a PMOS, M2, in weak inversion, whose gate is set by self-adaptive bias: a replica of the input NMOS's branch (fbbias) holds va at the input's level, and a sink draws I2' from va through n = 100 diode-connected copies of M2 (M2') to the common gate vg, so that Rf = n UT / I2', free of thresholds and mobility. A scaled copy of M2 (M3, k = 16 units sharing its gate and source) and C1, 17 units of the feedback capacitor's MIM (about k times the preamp's effective Cf, which holds M2's junctions and the finite gain's share), send k times the input charge into the shaper's virtual ground: the feedback pole is cancelled with its nonlinearity, whatever the leakage. The shaper is a folded cascode with bridged-T feedback and a lowpass, and an NMOS source follower drives the ADC's sampling capacitor. In the signoff run (schematic + extracted core; M2, M3 and M2' counted in the extracted core: 1, 16 and 100 units), Rf reads 5.96 .. 10 MOhm over the five corners (largest over smallest 1.68; Rf = t(90-10 %) / (2.2 Cf), with Cf the injected charge over pre's step in the same run (M2's junctions included), so the MIM corner divides out: Cf reads 103 .. 125 fF in the decay bench), the shaper's Q 0.686 .. 0.693, the gain 7.46 mV/fC at tt and the peaking time 45.6 .. 67 ns.
 
 ## Pins, levels and polarity
 
@@ -63,8 +63,8 @@ Every row of the channel's configuration (`signoff/digqpre.toml`: the locked lim
 | `gain_tt` (figure of a goal) | Gain at 5 fC, typical (reference for gain_rise and gain_fall) | locked | figure for goal gain_rise, goal gain_fall, goal gain_vdd_rise, goal gain_vdd_fall | 7.46 | 7.46 | 7.46 | mV/fC | tt | schematic + extracted core | met (stretch) |
 | `gain_largest` (figure of a goal) | Gain at 5 fC, largest over corners (judged by goal gain_rise) | locked | figure for goal gain_rise | 6.87 | 7.46 | 8.07 | mV/fC | 5 corners | schematic + extracted core | met (stretch) |
 | `gain_smallest` (figure of a goal) | Gain at 5 fC, smallest over corners (judged by goal gain_fall) | locked | figure for goal gain_fall | 6.87 | 7.46 | 8.07 | mV/fC | 5 corners | schematic + extracted core | met (stretch) |
-| `rf_largest` (figure of a goal) | Feedback resistance from the 90-10% fall time, largest over corners (judged by goal rf_spread) | locked | figure for goal rf_spread | 5.96 | 8.17 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
-| `rf_smallest` (figure of a goal) | Feedback resistance from the 90-10% fall time, smallest over corners (judged by goal rf_spread) | locked | figure for goal rf_spread | 5.96 | 8.17 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
+| `rf_largest` (figure of a goal) | Feedback resistance from the 90-10% fall time, largest over corners (judged by goal rf_spread) (Rf = t(90-10 %) / (2.2 Cf), with Cf the injected charge over pre's step in the same run (M2's junctions included), so the MIM corner divides out) | locked | figure for goal rf_spread | 5.96 | 8.17 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
+| `rf_smallest` (figure of a goal) | Feedback resistance from the 90-10% fall time, smallest over corners (judged by goal rf_spread) (Rf = t(90-10 %) / (2.2 Cf), with Cf the injected charge over pre's step in the same run (M2's junctions included), so the MIM corner divides out) | locked | figure for goal rf_spread | 5.96 | 8.17 | 10 | MOhm | 5 corners | schematic + extracted core | met (stretch) |
 | `tpeak` | Peaking time at 1 pF | locked | 35 .. 70 | 45.6 | 55.8 | 67 | ns | 5 corners | schematic + extracted core | met |
 | `inl` | Integral nonlinearity over 0 to 20 fC, of full scale, at 0 and 50 nA leakage (linearity bench: 21 charges, 0, 1, 2 .. 20 fC, one every 4 us in one run; the largest residual from their least-squares line) | locked | <= 1 | 0.213 | 0.423 (ileak=0); 0.363 (ileak=5e-08) | 0.628 | % | 5 corners x ileak = 0, 5e-08 | schematic + extracted core | met |
 | `undershoot` | Undershoot after 20 fC at 50 nA leakage, of peak | locked | <= 2 | 0.000141 | 0.474 | 0.832 | % | 5 corners | schematic + extracted core | met |
@@ -113,8 +113,8 @@ Every row of the channel's configuration (`signoff/digqpre.toml`: the locked lim
 | `pz_k` | Pole-zero: k = C1 / cf_eff against kdc0 = I(M3) / I(M2) at DC, the size of k / kdc0 - 1 (model bench's block runs; RV8) | project | <= 2 | 0.681 | 2.55 | 5.6 | % | 5 corners | model against transistors (schematic + extracted core) | missed |
 | `pz_residual` | out 0.5 us after a 5 fC event, off its baseline, of the peak (RV8) | project | <= 0.2 | 0.218 | 0.361 | 0.534 | % | 5 corners | schematic + extracted core | missed |
 | `va_in_mismatch` | Size of va - in at rest, every one of 20 mismatch samples at ss_hot and ff_cold (RV6, DR3) | project | <= 2 | 0.0389 | - | 3.33 | mV | 40 mismatch samples at 2 corners | schematic + extracted core | missed |
-| `rf_mismatch_largest` (figure of a goal) | Rf from the decay, largest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) | project | figure for goal rf_mismatch_spread | 5.24 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
-| `rf_mismatch_smallest` (figure of a goal) | Rf from the decay, smallest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) | project | figure for goal rf_mismatch_spread | 5.24 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
+| `rf_mismatch_largest` (figure of a goal) | Rf from the decay, largest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) (Rf = t(90-10 %) / (2.2 Cf), with Cf the injected charge over pre's step in the same run (M2's junctions included), so the MIM corner divides out) | project | figure for goal rf_mismatch_spread | 5.24 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
+| `rf_mismatch_smallest` (figure of a goal) | Rf from the decay, smallest over 20 mismatch samples at ss_hot and ff_cold (judged by goal rf_mismatch_spread) (Rf = t(90-10 %) / (2.2 Cf), with Cf the injected charge over pre's step in the same run (M2's junctions included), so the MIM corner divides out) | project | figure for goal rf_mismatch_spread | 5.24 | - | 10.9 | MOhm | 40 mismatch samples at 2 corners | schematic + extracted core | met (stretch) |
 | `gain_rise` (goal) | gain_largest / gain_tt | locked | <= 1.1 | 1.08 | - | 1.08 |  | over the corners | schematic + extracted core | met |
 | `gain_fall` (goal) | gain_smallest / gain_tt | locked | >= 0.9 | 0.921 | - | 0.921 |  | over the corners | schematic + extracted core | met |
 | `rf_spread` (goal) | rf_largest / rf_smallest | locked | <= 2 | 1.68 | - | 1.68 |  | over the corners | schematic + extracted core | met |
