@@ -517,7 +517,11 @@ benches/crossings.toml.
     5.6 % at tt (7.46 mV/fC) and the pole-zero rows fall (k / kdc0 0.68 ..
     5.60 % off, pz_residual 0.22 .. 0.53 %). The ENC falls 3 %, and
     undershoot rises to 0.83 % (ss_hot) and 1.01 % in the ss_hot samples.
-    The case stays a row, inl_ff_1v08_cold.
+    The case stays a row, inl_ff_1v08_cold. A run of the linearity bench
+    at the twelve corners of make crossings, at 0 and 50 nA (`signoff sim
+    benches/crossings.toml linearity --at ileak=0,5e-8`, circuits of
+    commit 6b13a00), reads at most 0.754 %, at this case. The next worst
+    is 0.700 %, ss MOS with bcs passives, 1.08 V, -40 C.
 95. **With C1 at 17 units, sha's lowest level at 20 fC and 50 nA fell to
     0.306 V at ss_cold, and to 0.2995 V against 0.30 V with typical MOS and
     bcs passives** (tail bench in the channel's run and in make crossings).
