@@ -74,6 +74,15 @@ def si(text):
     return float(f"{float(m.group(1)) * SUFFIX.get(m.group(2) or '', 1.0):.12g}")
 
 
+def multiplicity(tokens):
+    """An instance line's m= (1 where it has none), from its tokens."""
+    mult = 1
+    for p in tokens:
+        if p.lower().startswith("m="):
+            mult = int(si(p[2:]))
+    return mult
+
+
 def eng(v, unit):
     """A value with an SI prefix: 1e-12 F -> 1 pF."""
     if v == 0:
@@ -410,11 +419,7 @@ class Sheet:
             for line in f:
                 t = line.split(";")[0].split()
                 if t and t[0].upper().startswith("X") and "cap_cmim" in t:
-                    mult = 1
-                    for p in t:
-                        if p.lower().startswith("m="):
-                            mult = int(si(p[2:]))
-                    units += mult
+                    units += multiplicity(t)
         if not units:
             raise SheetError(f"{path}: no cap_cmim (C1) found")
         return units
@@ -429,10 +434,7 @@ class Sheet:
                 if not t or not t[0].upper().startswith("X") or "sg13_lv_pmos" not in t:
                     continue
                 d, g, s = t[1], t[2], t[3]
-                mult = 1
-                for p in t:
-                    if p.lower().startswith("m="):
-                        mult = int(si(p[2:]))
+                mult = multiplicity(t)
                 if g != "vg":
                     continue
                 ds = {d, s}
